@@ -1,0 +1,28 @@
+Transimpedance, bandwidth and group delay
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/armwake.spice
+.param vdd=1.8 code=32 zsel0=1 zsel1=0
+
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+
+* photodiode and pad
+iin 0 in dc 0 ac 1
+cpd in 0 250f
+cpad in 0 100f
+
+.include static_controls.inc
+
+xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 zsel0 zsel1 vdd 0 armwake
+
+* next stage
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+save v(outp) v(outn)
+ac dec 100 1meg 10g
+wrdata ac.txt v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,76 @@
+Burst operation: power-on, search, sleep, wake-up and first burst
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/armwake.spice
+.include search_logic.inc
+.include light_burst.inc
+.param vdd=1.8 zsel0=1 zsel1=0
+
+* supply ramp in 200 ns with EN high; EN low from 1.9 us to 2.2 us
+vdd_main vdd_main 0 pwl(0 0 200n {vdd})
+vdd_code0 vdd_code0 0 pwl(0 0 200n {vdd})
+vdd_code63 vdd_code63 0 pwl(0 0 200n {vdd})
+ven en_src 0 pwl(0 0 200n {vdd} 1.9u {vdd} 1.9001u 0 2.2u 0 2.2001u {vdd})
+ren en_src en 1k
+
+* reset held 200 ns after the ramp
+vrst rst_src 0 pwl(0 0 400n 0 400.1n {vdd})
+rrst rst_src rst_n 1k
+
+* 25 MHz clock, rising edges at 20 ns + k x 40 ns
+vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
+rclk clk_src clk 50
+
+* zero setting
+vz0 z0 0 {vdd*zsel0}
+vz1 z1 0 {vdd*zsel1}
+rz0 z0 zsel0 1k
+rz1 z1 zsel1 1k
+
+* bias generators follow EN
+iref_main 0 iref_main pwl(0 0 200n 40u 1.9u 40u 1.9001u 0 2.2u 0 2.2001u 40u)
+iref_code0 0 iref_code0 pwl(0 0 200n 40u 1.9u 40u 1.9001u 0 2.2u 0 2.2001u 40u)
+iref_code63 0 iref_code63 pwl(0 0 200n 40u 1.9u 40u 1.9001u 0 2.2u 0 2.2001u 40u)
+
+* front end with the search logic, and the first burst
+xlight in light_burst
+cpd in 0 250f
+cpad in 0 100f
+xdut in outp outn en iref_main clk cal cmp code0 code1 code2 code3 code4 code5 zsel0 zsel1 vdd_main 0 armwake
+xlogic clk rst_n en cmp code0 code1 code2 code3 code4 code5 cal done clipped search_logic
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+* The same front end holding the end codes, dark, to show the DAC restart at full scale.
+vhigh high_src 0 pwl(0 0 200n {vdd})
+rhigh high_src high 1k
+rlow low 0 1k
+rcal_idle cal_idle 0 1k
+
+cpd0 in0 0 250f
+cpad0 in0 0 100f
+xcode0 in0 outp0 outn0 en iref_code0 clk cal_idle cmp0 low low low low low low zsel0 zsel1 vdd_code0 0 armwake
+cloadp0 outp0 0 50f
+cloadn0 outn0 0 50f
+
+cpd63 in63 0 250f
+cpad63 in63 0 100f
+xcode63 in63 outp63 outn63 en iref_code63 clk cal_idle cmp63 high high high high high high zsel0 zsel1 vdd_code63 0 armwake
+cloadp63 outp63 0 50f
+cloadn63 outn63 0 50f
+
+.control
+save v(outp) v(outn) v(outp0) v(outn0) v(outp63) v(outn63) i(vdd_main) i(vdd_code0) i(vdd_code63) v(done) v(clipped) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vdd_main)
+tran 20p 2.62u 0 20p
+let diff_main = v(outp) - v(outn)
+let idd_main = -i(vdd_main)
+let diff_code0 = v(outp0) - v(outn0)
+let idd_code0 = -i(vdd_code0)
+let diff_code63 = v(outp63) - v(outn63)
+let idd_code63 = -i(vdd_code63)
+wrdata burst.txt diff_main idd_main diff_code0 idd_code0 diff_code63 idd_code63
+let half = v(vdd_main)/2
+let bits = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half)
+meas tran code_stored find bits at=2.15u
+meas tran done_stored find v(done) at=2.15u
+.endc
+.end

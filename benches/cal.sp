@@ -1,0 +1,58 @@
+Offset calibration with the search logic
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/armwake.spice
+.include search_logic.inc
+.param vdd=1.8 zsel0=1 zsel1=0
+
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+
+* photodiode and pad, dark
+cpd in 0 250f
+cpad in 0 100f
+
+* reset released at 200 ns, between clock edges
+vrst rst_src 0 pwl(0 0 200n 0 200.1n {vdd})
+rrst rst_src rst_n 1k
+
+* 25 MHz clock, rising edges at 20 ns + k x 40 ns
+vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
+rclk clk_src clk 50
+
+* bias generator and zero setting
+iref 0 iref 40u
+vz0 z0 0 {vdd*zsel0}
+vz1 z1 0 {vdd*zsel1}
+rz0 z0 zsel0 1k
+rz1 z1 zsel1 1k
+
+xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 zsel0 zsel1 vdd 0 armwake
+xlogic clk rst_n en cmp code0 code1 code2 code3 code4 code5 cal done clipped search_logic
+
+* next stage
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+save v(vdd) v(outp) v(outn) v(cal) v(done) v(clipped) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
+tran 50p 2.8u 0 100p
+let diff = v(outp) - v(outn)
+let adiff = abs(diff)
+let half = v(vdd)/2
+let bits = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half)
+let calx = v(cal) - half
+* untrimmed at code 32 in reset; trimmed 64 cycles after the search starts at 220 ns
+meas tran untrimmed avg diff from=150n to=200n
+meas tran trimmed avg diff from=2740n to=2780n
+meas tran code_final find bits at=2780n
+meas tran done_final find v(done) at=2780n
+meas tran clipped_final find v(clipped) at=2780n
+meas tran cal_rise when calx=0 rise=1
+meas tran cal_fall when calx=0 fall=1
+let offset_untrimmed_mv = 1000*abs(untrimmed)
+let offset_mv = 1000*abs(trimmed)
+let search_ns = (cal_fall - cal_rise)*1e9
+print offset_untrimmed_mv offset_mv search_ns
+.endc
+.end

@@ -1,0 +1,29 @@
+Eye opening at 1.25 Gb/s
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/armwake.spice
+.include light_eye.inc
+.param vdd=1.8 code=32 zsel0=1 zsel1=0
+
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+
+* photodiode and pad
+xlight in light_eye
+cpd in 0 250f
+cpad in 0 100f
+
+.include static_controls.inc
+
+xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 zsel0 zsel1 vdd 0 armwake
+
+* next stage
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+save v(outp) v(outn)
+tran 5p 208n 0 10p
+wrdata eye.txt v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,28 @@
+First stage transimpedance and bandwidth
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/first_stage.spice
+.param vdd=1.8
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+
+* photodiode and pad
+iin 0 in dc 0 ac 1
+cpd in 0 250f
+cpad in 0 100f
+
+xdut in v1 en vdd 0 first_stage
+
+* CTLE input stand-in
+cload v1 0 60f
+
+.control
+ac dec 50 1meg 10g
+let z = mag(v(v1))
+meas ac z1_ohm find z at=1meg
+let zn = z / z1_ohm
+meas ac bw1_mhz when zn=0.7071 fall=1
+let bw1_mhz = bw1_mhz / 1e6
+print bw1_mhz
+.endc
+.end
