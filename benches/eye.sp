@@ -13,7 +13,8 @@ xlight in light_eye
 cpd in 0 250f
 cpad in 0 100f
 
-.include static_controls.inc
+.include stored_code.inc
+.include bias_idle.inc
 
 xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 zsel0 zsel1 vdd 0 armwake
 

@@ -1,31 +1,43 @@
 Loop gain of the first and final stages
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../cells/armwake.spice
 .include ../cells/first_stage.spice
+.include ../cells/ctle.spice
 .include ../cells/final_stage.spice
-.param vdd=1.8
+.include ../cells/offset_dac.spice
+.include ../cells/comparator.spice
+.param vdd=1.8 code=32 zsel0=1 zsel1=0
 
 * Each loop is broken by Tian's method. The feedback resistor inside the stage is opened after the
-* operating point, and an equal kit resistor outside carries the loop through the probe.
+* operating point, and a kit resistor of the same size outside carries the loop through the probe.
+* Keep xrf1 and xrf2 equal to the stages' own feedback resistors.
 
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
 
-* first stage, photodiode and pad at its input, CTLE input stand-in at its output
+* photodiode and pad
 cpd in 0 250f
 cpad in 0 100f
-xfirst in v1 en vdd 0 first_stage
-cnext v1 0 60f
-xrf1 f1 in 0 sky130_fd_pr__res_high_po w=0.69 l=18
-vprobe1 v1 f1 dc 0 ac 0
-iprobe1 0 v1 dc 0 ac 0
 
-* final stage with both outputs loaded
+.include stored_code.inc
+.include bias_idle.inc
+
+* the blocks as wired in armwake
+xfirst in v1 en vdd 0 first_stage
+xctle v1 outp zsel0 zsel1 en vdd 0 ctle
 xfinal outp outn en vdd 0 final_stage
-cprev outp 0 40f
+xdac in iref code0 code1 code2 code3 code4 code5 en vdd 0 offset_dac
+xcmp outp outn clk cal en cmp vdd 0 comparator
+
+* next stage
 cloadp outp 0 50f
 cloadn outn 0 50f
-xrf2 f2 outp 0 sky130_fd_pr__res_high_po w=1.41 l=8
+
+* loop probes
+xrf1 f1 in 0 sky130_fd_pr__res_high_po w=0.69 l=24
+vprobe1 v1 f1 dc 0 ac 0
+iprobe1 0 v1 dc 0 ac 0
+xrf2 f2 outp 0 sky130_fd_pr__res_high_po w=1.41 l=4.2
 vprobe2 outn f2 dc 0 ac 0
 iprobe2 0 outn dc 0 ac 0
 
@@ -34,29 +46,33 @@ op
 alter @r.xfirst.xrf.rbody[resistance] = 1e12
 alter @r.xfinal.xrf.rbody[resistance] = 1e12
 
-* voltage injection
+* first stage: voltage, then current injection
 alter vprobe1 acmag=1
+ac dec 40 1meg 100g
+alter vprobe1 acmag=0
+alter iprobe1 acmag=1
+ac dec 40 1meg 100g
+alter iprobe1 acmag=0
+
+* final stage
 alter vprobe2 acmag=1
 ac dec 40 1meg 100g
-* current injection
-alter vprobe1 acmag=0
 alter vprobe2 acmag=0
-alter iprobe1 acmag=1
 alter iprobe2 acmag=1
 ac dec 40 1meg 100g
 
 let t1 = -1/(1-1/(2*(ac1.i(vprobe1)*ac2.v(v1)-ac1.v(v1)*ac2.i(vprobe1))+ac1.v(v1)+ac2.i(vprobe1)))
-let t2 = -1/(1-1/(2*(ac1.i(vprobe2)*ac2.v(outn)-ac1.v(outn)*ac2.i(vprobe2))+ac1.v(outn)+ac2.i(vprobe2)))
+let t2 = -1/(1-1/(2*(ac3.i(vprobe2)*ac4.v(outn)-ac3.v(outn)*ac4.i(vprobe2))+ac3.v(outn)+ac4.i(vprobe2)))
 let g1 = db(t1)
 let g2 = db(t2)
 let p1 = 180 + 180/pi*cph(t1)
 let p2 = 180 + 180/pi*cph(t2)
-let t1_dc = g1[0]
-let t2_dc = g2[0]
+let t1_dc_db = g1[0]
+let t2_dc_db = g2[0]
 meas ac fu_first when g1=0 fall=1
 meas ac fu_final when g2=0 fall=1
 meas ac pm_first_deg find p1 when g1=0 fall=1
 meas ac pm_final_deg find p2 when g2=0 fall=1
-print t1_dc t2_dc
+print t1_dc_db t2_dc_db
 .endc
 .end

@@ -7,14 +7,14 @@ xen_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=
 xen_p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * header
-xhead vddi enb VDD VDD sky130_fd_pr__pfet_01v8 w=80 l=0.15 nf=8 ad=10.4 as=12.4 pd=98.4 ps=117
+xhead vddi enb VDD VDD sky130_fd_pr__pfet_01v8 w=160 l=0.18 nf=16 ad=23.2 as=24.65 pd=180.64 ps=191.93
 
 * gain inverter, unit fingers
 xn OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.08 as=2.6 pd=20.16 ps=25.2
 xp OUTN OUTP vddi vddi sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.24 as=7.8 pd=52.16 ps=65.2
 
 * feedback resistor
-xrf OUTP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=8
+xrf OUTP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=4.2
 
 * power-down clamp
 xoff OUTN enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,7 +1,6 @@
-* Static controls: stored code, zero setting, bias and an idle comparator
+* Stored code and zero setting, driven through 1 kOhm
 * Needs the parameters vdd, code, zsel0 and zsel1.
 
-* stored code and zero setting
 vc0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 vc2 c2 0 {vdd*(floor(code/4)-2*floor(code/8))}
@@ -18,10 +17,3 @@ vz0 z0 0 {vdd*zsel0}
 vz1 z1 0 {vdd*zsel1}
 rz0 z0 zsel0 1k
 rz1 z1 zsel1 1k
-
-* bias generator
-iref 0 iref 40u
-
-* comparator idle
-rclk clk 0 1k
-rcal cal 0 1k

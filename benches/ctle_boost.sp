@@ -1,0 +1,56 @@
+CTLE boost in the receive chain
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/first_stage.spice
+.include ../cells/ctle.spice
+.include ../cells/final_stage.spice
+.param vdd=1.8
+.param zsel0=1 zsel1=0
+
+* supplies, CTLE on its own source
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+ven en 0 {vdd}
+
+* zero select
+vzsel0 zsel0_drv 0 {zsel0*vdd}
+rzsel0 zsel0_drv zsel0 1k
+vzsel1 zsel1_drv 0 {zsel1*vdd}
+rzsel1 zsel1_drv zsel1 1k
+
+* photodiode and pad
+iin 0 in dc 0 ac 1
+cpd in 0 250f
+cpad in 0 100f
+
+xfirst in v1 en vdd 0 first_stage
+xctle v1 outp zsel0 zsel1 en vddc 0 ctle
+xfinal outp outn en vdd 0 final_stage
+
+* next stage
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+save v(v1) v(outp) v(outn) i(vddc)
+op
+let idd_ctle_ma = -i(vddc) * 1000
+let v1_v = v(v1)
+let outp_v = v(outp)
+print idd_ctle_ma v1_v outp_v
+
+ac dec 100 1meg 10g
+let tz = mag(v(outn) - v(outp))
+let gain = tz / mag(v(v1))
+meas ac tz_lf find tz at=1meg
+meas ac gain_lf find gain at=1meg
+meas ac gain_600 find gain at=600meg
+let boost_db = 20 * log10(gain_600 / gain_lf)
+let tz_dbohm = 20 * log10(tz_lf)
+let tzn = tz / tz_lf
+meas ac bw when tzn=0.7071 fall=1
+meas ac tz_peak max tzn
+let bw_mhz = bw / 1e6
+let peak_db = 20 * log10(tz_peak)
+print boost_db tz_dbohm bw_mhz peak_db
+.endc
+.end

@@ -1,0 +1,40 @@
+Active and power-down supply current
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/armwake.spice
+.param vdd=1.8 code=32 zsel0=1 zsel1=0
+
+vdd vdd 0 {vdd}
+
+* EN falls at 150 ns; the line card's clock keeps running
+ven en_src 0 pwl(0 {vdd} 150n {vdd} 150.1n 0)
+ren en_src en 1k
+vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
+rclk clk_src clk 50
+rcal cal 0 1k
+
+* photodiode and pad, dark
+cpd in 0 250f
+cpad in 0 100f
+
+* bias generator follows EN
+iref 0 iref pwl(0 40u 150n 40u 150.1n 0)
+
+.include stored_code.inc
+
+xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 zsel0 zsel1 vdd 0 armwake
+
+* next stage
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+save i(vdd) v(vdd)
+tran 50p 300n 0 200p
+let idd = -i(vdd)
+meas tran idd_active avg idd from=100n to=140n
+meas tran idd_sleep avg idd from=260n to=300n
+let active_mw = 1e3 * idd_active * v(vdd)[0]
+let sleep_ua = 1e6 * idd_sleep
+print active_mw sleep_ua
+.endc
+.end
