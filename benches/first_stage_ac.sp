@@ -21,8 +21,8 @@ ac dec 50 1meg 10g
 let z = mag(v(v1))
 meas ac z1_ohm find z at=1meg
 let zn = z / z1_ohm
-meas ac bw1_mhz when zn=0.7071 fall=1
-let bw1_mhz = bw1_mhz / 1e6
+meas ac bw1 when zn=0.7071 fall=1
+let bw1_mhz = bw1 / 1e6
 print bw1_mhz
 .endc
 .end

@@ -34,10 +34,10 @@ cloadp outp 0 50f
 cloadn outn 0 50f
 
 * loop probes
-xrf1 f1 in 0 sky130_fd_pr__res_high_po w=0.69 l=24
+xrf1 f1 in 0 sky130_fd_pr__res_high_po w=0.69 l=21
 vprobe1 v1 f1 dc 0 ac 0
 iprobe1 0 v1 dc 0 ac 0
-xrf2 f2 outp 0 sky130_fd_pr__res_high_po w=1.41 l=4.2
+xrf2 f2 outp 0 sky130_fd_pr__res_high_po w=1.41 l=4.6
 vprobe2 outn f2 dc 0 ac 0
 iprobe2 0 outn dc 0 ac 0
 

@@ -14,7 +14,7 @@ xn OUTN OUTP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=8 ad=2.08 as=2.6
 xp OUTN OUTP vddi vddi sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=8 ad=6.24 as=7.8 pd=52.16 ps=65.2
 
 * feedback resistor
-xrf OUTP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=4.2
+xrf OUTP OUTN VSS sky130_fd_pr__res_high_po w=1.41 l=4.6
 
 * power-down clamp
 xoff OUTN enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

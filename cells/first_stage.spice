@@ -14,7 +14,7 @@ xn V1 IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=12 ad=3.12 as=3.64 p
 xp V1 IN vddi vddi sky130_fd_pr__pfet_01v8_lvt w=72 l=0.35 nf=12 ad=9.36 as=10.92 pd=78.24 ps=91.28
 
 * feedback resistor
-xrf IN V1 VSS sky130_fd_pr__res_high_po w=0.69 l=24
+xrf IN V1 VSS sky130_fd_pr__res_high_po w=0.69 l=21
 
 * power-down clamp
 xoff V1 enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,0 +1,81 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan.
+Each finding below names the case that failed on paper, how serious it is, what was changed, and the
+run that covers it. A second reading of the plan added two cases, listed after the first nine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Standard-Vt inverters sit in weak inversion at ss_cold (1.62 V, -40 C), so gm and the CTLE gain fall
+       and transimpedance lands near 62 dBOhm.
+     - Breaks transimpedance, bandwidth, eye and function at ss_cold
+     - Every signal-path inverter uses nfet_01v8_lvt and pfet_01v8_lvt from one unit finger (2/0.15 and
+       6/0.35 um). The CTLE's LF transconductor is degenerated with res_high_po.
+     - ``ac``, ``loop`` and ``eye`` benches at ss_cold
+   * - 2
+     - Start-up judged across the search reads 0.8 to 1.3 us, because trials move the output and the
+       comparator current leaves the supply only when CAL falls.
+     - Breaks start-up at every corner
+     - rst_n is held low 200 ns after the supply ramp, the logic drives code 32 with CAL low in reset,
+       and start-up is judged against that reset state.
+     - ``burst`` bench, startup row
+   * - 3
+     - The DAC mirrors restart in series from the gated IREF, so the sinks run without the source for
+       tens of ns and wake-up takes 75 to 170 ns at ss_cold.
+     - Risks wake, start-up and function at ss_cold
+     - IREF is 40 uA and the PMOS source half is fed straight from the IREF line, beside the NMOS sinks.
+     - ``burst`` wake row, and the ``dac_restart`` block bench (net current 50 ns after EN)
+   * - 4
+     - A 7 dB shortfall of CTLE boost leaves the bandwidth at 440 to 560 MHz.
+     - Risks bandwidth at tt and ss_cold
+     - At least 7 dB of boost at 600 MHz on ZSEL code 1 at tt, and 5.7 dB at every corner.
+     - ``ac`` bandwidth row at every corner, ``ctle_boost`` block bench
+   * - 5
+     - ZSEL switches at the mid-rail gate nodes have no overdrive at ss_cold, so the zero moves with corner.
+     - Breaks bandwidth at ss_cold for all but one code
+     - Each zero step is a res_high_po leg and a MIM capacitor to VSS, switched by an NMOS at its VSS end.
+     - ``make zsel-sweep`` (``ac`` at ss_cold and tt for every code), row at code 1
+   * - 6
+     - The capacitance at IN exceeds the plan, so the first pole drops and amplifier noise rises.
+     - Minor
+     - 160 fF is budgeted at IN from the first stage and DAC, and Rf1 and the zero follow from it.
+     - ``noise`` and ``ac`` rows
+   * - 7
+     - The DAC noise line of 60 nA cannot be met with 64 uA of standing current at code 32.
+     - Risks noise at ss_cold
+     - DAC noise budget of 120 nA at code 32, degenerated units, and the noise bench runs at code 32.
+     - ``noise`` bench, noise row
+   * - 8
+     - ``clipped`` at code 0 is ambiguous: a trim of 0 and an offset beyond the range end alike.
+     - Minor
+     - One more trial at code 0 after the six bits, so the search takes 36 of the 64 cycles.
+     - Logic testbench, one case each side of code 0 and one beyond the range (not built yet)
+   * - 9
+     - The power-down current omits the always-on logic's leakage.
+     - Minor, inside the margin
+     - The power bench will include the synthesised logic's netlist of kit cells.
+     - ``power`` bench, power_down row, once the logic is synthesised (not built yet)
+   * - 10
+     - The line card's 25 MHz clock keeps running in sleep. About 20 flip-flops at 10 fF of clock load
+       draw about 10 uA at 1.98 V, twice the power-down limit, while a bench with the clock held still
+       reports only leakage.
+     - Breaks power-down at ff_hot
+     - The logic gates its own clock with a latch-based gate while EN is low or DONE is high, and EN low
+       resets an unfinished search asynchronously. The power bench runs CLK through the sleep window.
+     - ``power`` bench with CLK running; the synthesised netlist in that bench is not built yet
+   * - 11
+     - Wake-up judged only near code 32 hides a slow DAC, whose source and sink errors cancel there. At
+       code 53 a 70% restart leaves 6.3 uA, 18 to 25 mV at the output.
+     - Risks wake at every corner
+     - The burst bench also wakes two copies of the front end holding codes 0 and 63, each judged
+       against its own settled output and supply current, and burst.wake_ns is the slowest of the three.
+     - ``burst`` bench, wake row
