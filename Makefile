@@ -5,7 +5,7 @@ CONFIG := signoff/armwake.toml
 SIM := signoff sim $(CONFIG)
 CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: build test check signoff burst tables cases light \
+.PHONY: build test check signoff burst plots tables cases light \
 	first-stage final-stage ctle-boost dac-restart comparator-offset zsel-sweep cal-mismatch
 
 build: build/rtl/offset_search.vvp
@@ -26,6 +26,11 @@ signoff: build
 
 burst: build
 	$(SIM) burst --corner tt
+
+# burst figure for the docs, from the last burst run at tt
+plots:
+	$(PYTHON) scripts/plot_burst.py build/signoff/armwake.sim.burst/spec/burst/tt doc/burst_tt.png \
+		--title "burst bench, tt, schematic"
 
 # generated inputs, committed
 tables:

@@ -60,7 +60,7 @@ cloadn63 outn63 0 50f
 
 .control
 save v(outp) v(outn) v(outp0) v(outn0) v(outp63) v(outn63) i(vdd_main) i(vdd_code0) i(vdd_code63) v(done) v(clipped) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vdd_main)
-tran 20p 2.62u 0 20p
+tran 20p 2.62u 0 50p
 let diff_main = v(outp) - v(outn)
 let idd_main = -i(vdd_main)
 let diff_code0 = v(outp0) - v(outn0)

@@ -24,7 +24,7 @@ cloadn outn 0 50f
 
 .control
 save v(outp) v(outn)
-tran 5p 208n 0 10p
+tran 5p 208n 0 50p
 wrdata eye.txt v(outp) v(outn)
 .endc
 .end

@@ -43,6 +43,13 @@ iprobe2 0 outn dc 0 ac 0
 
 .control
 op
+
+* The outside resistors must equal the stages' own, or another loop is measured and the margin is voided.
+let rf1_ratio = @r.xrf1.rbody[resistance] / @r.xfirst.xrf.rbody[resistance]
+let rf2_ratio = @r.xrf2.rbody[resistance] / @r.xfinal.xrf.rbody[resistance]
+let void1 = 1000 * (abs(rf1_ratio - 1) gt 0.001)
+let void2 = 1000 * (abs(rf2_ratio - 1) gt 0.001)
+print rf1_ratio rf2_ratio
 alter @r.xfirst.xrf.rbody[resistance] = 1e12
 alter @r.xfinal.xrf.rbody[resistance] = 1e12
 
@@ -65,8 +72,8 @@ let t1 = -1/(1-1/(2*(ac1.i(vprobe1)*ac2.v(v1)-ac1.v(v1)*ac2.i(vprobe1))+ac1.v(v1
 let t2 = -1/(1-1/(2*(ac3.i(vprobe2)*ac4.v(outn)-ac3.v(outn)*ac4.i(vprobe2))+ac3.v(outn)+ac4.i(vprobe2)))
 let g1 = db(t1)
 let g2 = db(t2)
-let p1 = 180 + 180/pi*cph(t1)
-let p2 = 180 + 180/pi*cph(t2)
+let p1 = 180 + 180/pi*cph(t1) - op1.void1
+let p2 = 180 + 180/pi*cph(t2) - op1.void2
 let t1_dc_db = g1[0]
 let t2_dc_db = g2[0]
 meas ac fu_first when g1=0 fall=1

@@ -1,7 +1,9 @@
 """Figures taken from simulated waveforms and responses."""
 
 import math
+import os
 import pathlib
+import sys
 
 import numpy as np
 
@@ -143,3 +145,14 @@ def settle_time(time, value, start, reference, tolerance, stop):
         return 0.0
     last = np.nonzero(outside)[0][-1]
     return float(times[last + 1] - start)
+
+
+def run_post(name, body):
+    """Runs a post script's body on the bench's run folder; a measure that fails fails the run."""
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        body(folder)
+    except MeasureError as error:
+        print(f"{name}: error: {error}", file=sys.stderr)
+        return 1
+    return 0

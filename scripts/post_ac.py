@@ -2,7 +2,6 @@
 """Transimpedance, bandwidth and group-delay ripple from the ac bench."""
 
 import math
-import os
 import pathlib
 import sys
 
@@ -30,17 +29,11 @@ def figures(path):
     }
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+def main(folder):
     print(f"post_ac: reading {folder / 'ac.txt'}", file=sys.stderr)
     for name, value in figures(folder / "ac.txt").items():
         print(f"{name} = {value:.6g}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as error:
-        print(f"post_ac: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(measure.run_post("post_ac", main))

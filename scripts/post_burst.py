@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Start-up, wake-up and first-burst eye from the burst bench."""
 
-import os
 import pathlib
 import sys
 
@@ -83,8 +82,7 @@ def wake_with_burst(time, diff, current):
         return BURST_END - EN_RISE + settling(time[after], diff[after], current[after], BURST_END, WAKE_REFERENCE, WAKE_REFERENCE)
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+def main(folder):
     print(f"post_burst: reading {folder / 'burst.txt'}", file=sys.stderr)
     time, waves = load(folder / "burst.txt")
     diff, current = waves["main"]
@@ -101,12 +99,7 @@ def main():
     print(f"wake_ns = {slowest(wakes) * 1e9:.4g}")
     print(f"eye_pct = {100 * share:.4g}")
     print(f"idd_active_ma = {reference(time, current, WAKE_REFERENCE) * 1e3:.4g}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as error:
-        print(f"post_burst: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(measure.run_post("post_burst", main))

@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Vertical eye opening from the eye bench."""
 
-import os
 import pathlib
 import sys
 
@@ -26,19 +25,13 @@ def opening(time, value, source):
     return measure.eye_opening(time, value, measure.prbs7(count), light_source.UNIT, start, latencies)
 
 
-def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+def main(folder):
     print(f"post_eye: reading {folder / 'eye.txt'}", file=sys.stderr)
     time, value = differential(folder / "eye.txt")
     share, delay = opening(time, value, "light_eye")
     print(f"opening_pct = {100 * share:.4g}")
     print(f"sample_delay_ps = {delay * 1e12:.4g}")
-    return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except measure.MeasureError as error:
-        print(f"post_eye: error: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(measure.run_post("post_eye", main))

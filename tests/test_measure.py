@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import measure  # noqa: E402
 import post_ac  # noqa: E402
 import post_burst  # noqa: E402
+import post_eye  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 UNIT = 800e-12
@@ -151,3 +152,8 @@ def test_prbs7_period_and_balance():
     bits = measure.prbs7(254)
     assert bits[:127].sum() == 64
     assert np.array_equal(bits[:127], bits[127:])
+
+
+def test_post_fails_without_its_waveform(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.run_post("post_eye", post_eye.main) == 1

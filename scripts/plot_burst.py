@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Plots the burst bench: the whole timeline and the eye of the first burst."""
+
+import argparse
+import pathlib
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import light_source  # noqa: E402
+import post_burst  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("run", help="run folder of the burst bench, holding burst.txt")
+    parser.add_argument("out", help="PNG to write")
+    parser.add_argument("--title", default="")
+    args = parser.parse_args()
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    print(f"plot_burst: reading {args.run}/burst.txt", flush=True)
+    time, waves = post_burst.load(pathlib.Path(args.run) / "burst.txt")
+    figure, (top, middle, eye) = plt.subplots(3, 1, figsize=(8, 8), gridspec_kw={"height_ratios": [2, 1, 2]})
+    labels = {"main": "searched code", "code0": "code 0", "code63": "code 63"}
+    for name, (diff, current) in waves.items():
+        top.plot(time * 1e6, diff * 1e3, linewidth=0.8, label=labels[name])
+        middle.plot(time * 1e6, current * 1e3, linewidth=0.8)
+    top.set_ylim(-150, 250)
+    top.set_ylabel("OUTP - OUTN (mV)")
+    top.legend(loc="upper left", fontsize=8)
+    middle.set_ylabel("supply (mA)")
+    middle.set_xlabel("time (us)")
+
+    # fold the first burst on two unit intervals
+    diff = waves["main"][0]
+    unit = light_source.UNIT
+    step = unit / 160
+    grid = post_burst.BURST_START + np.arange(0, (post_burst.BURST_BITS // 2 * 2 - 2) * unit, step)
+    traces = np.interp(grid, time, diff).reshape(-1, 320)
+    for trace in traces:
+        eye.plot(np.arange(320) * step * 1e12, trace * 1e3, color="tab:blue", linewidth=0.4, alpha=0.5)
+    eye.set_xlabel("time in two unit intervals (ps)")
+    eye.set_ylabel("OUTP - OUTN (mV)")
+    if args.title:
+        top.set_title(args.title)
+    figure.tight_layout()
+    figure.savefig(args.out, dpi=80)
+    print(f"plot_burst: wrote {args.out}", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
