@@ -24,7 +24,37 @@ be large and its noise low, and a CTLE restores the bandwidth.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one `signoff run signoff/armwake.toml` on a clean clone (the CI run of
+2026-12-19), simulated on the schematic netlists (junction areas and estimated wire loads, no layout yet).
+The worst value is over the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V,
+85 C, low R and C), and for the offset over 8 fixed-seed mismatch samples at each.
+
+| Row | Limit | Worst | Range | Bench (schematic) |
+|---|---|---|---|---|
+| Transimpedance | at least 66 dBOhm | 67.6 dBOhm (ff_hot) | 67.6 to 69.1 | `ac` |
+| -3 dB bandwidth | at least 600 MHz | 700 MHz (ff_hot) | 700 to 1050 | `ac` |
+| Group-delay deviation to 600 MHz (stretch) | at most 50 ps | 678 ps (ss_cold), missed | 279 to 678 | `ac` |
+| Input-referred noise to 1 GHz | at most 350 nA | 189 nA (ff_hot) | 171 to 189 | `noise` |
+| Eye opening, 50 uA pp PRBS7 at 1.25 Gb/s, tt | at least 50% | 77.2% | | `eye` |
+| Eye opening, every corner | at least 50% | 65.6% (ss_cold) | 65.6 to 90.4 | `eye` |
+| Residual offset after trim | at most 15 mV | 3.3 mV (ss_cold) | 0.05 to 3.3 | `cal`, logic co-simulated |
+| Offset before trim (reported) | | 24.5 mV largest | 0.15 to 24.5 | `cal` |
+| Wake-up with the stored code (searched, 0 and 63) | at most 100 ns | 31.3 ns (ss_cold) | 18.6 to 31.3 | `burst` |
+| Start-up after the supply ramp | at most 100 ns | 3.2 ns (ss_cold) | 0.3 to 3.2 | `burst` |
+| First burst eye, every bit, tt | at least 50% | 77.4% | | `burst`, logic co-simulated |
+| First burst eye, every corner | at least 50% | 66.0% (ss_cold) | 66.0 to 89.9 | `burst`, logic co-simulated |
+| First-stage loop phase margin | at least 45 deg | 73.7 deg (ss_cold) | 73.7 to 92.2 | `loop` |
+| Final-stage loop phase margin | at least 45 deg | 56.3 deg (ss_cold) | 56.3 to 74.8 | `loop` |
+| Active power, tt | at most 20 mW | 6.6 mW | | `power` |
+| Power-down current, ff_hot, CLK running | at most 5 uA | 0.08 uA | | `power` |
+| Model bandwidth error | at most 10% | not built yet | | `model` |
+| Logic testbench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not built yet | | `logic`, `flow` |
+
+The rows not built yet stand in `signoff/pending`, so the run ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`.
+The first burst after wake-up at tt, from `make burst` (schematic), with the copies of the front end that
+hold codes 0 and 63:
+
+![burst bench at tt](doc/burst_tt.png)
 
 ## Running it
 
