@@ -13,8 +13,8 @@ cpad in 0 100f
 
 xdut in v1 en vdd 0 first_stage
 
-* CTLE input stand-in
-cload v1 0 60f
+* CTLE input, 140 fF at 100 to 300 MHz
+cload v1 0 140f
 
 .control
 ac dec 50 1meg 10g
