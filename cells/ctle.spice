@@ -15,7 +15,7 @@ xhead vddi enb VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=0.18 nf=3 ad=8.12 as=8.12 
 xlf_n OUTP V1 srcn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 xlf_p OUTP V1 srcp vddi sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
-* degeneration, 4.3 k and 8.0 k
+* degeneration, 4.5 k and 8.2 k
 * The two values differ because they null the LF current into OUTP with V1 at its trip point.
 xrs_n srcn VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.323
 xrs_p vddi srcp VSS sky130_fd_pr__res_high_po w=0.69 l=16.19
@@ -39,12 +39,12 @@ xhp_p OUTP gp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1
 xcc_n V1 gn sky130_fd_pr__cap_mim_m3_1 w=4.042 l=4.042
 xcc_p V1 gp sky130_fd_pr__cap_mim_m3_1 w=6.859 l=6.859
 
-* gate bias, 2.4 k and 0.8 k
-* N-side resistors are scaled by the node capacitance ratio, about 3.1, so both gates share one corner.
+* gate bias, 3.2 k and 1.2 k
+* N-side resistors are about 2.6 times the P side, the ratio of the node capacitances, so both gates share one corner.
 xrb_n gn vrep VSS sky130_fd_pr__res_high_po w=0.35 l=2.267
 xrb_p gp vrep VSS sky130_fd_pr__res_high_po w=0.69 l=1.477
 
-* zero leg A on ZSEL0, 3.7 k and 1.25 k
+* zero leg A on ZSEL0, 4.5 k and 1.7 k
 * Each leg capacitor is at least five times its node, and each switch is under 10% of its leg.
 xrza_n gn zan VSS sky130_fd_pr__res_high_po w=0.35 l=3.517
 xcza_n zan san sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7
@@ -53,11 +53,11 @@ xrza_p gp zap VSS sky130_fd_pr__res_high_po w=0.69 l=2.467
 xcza_p zap sap sky130_fd_pr__cap_mim_m3_1 w=26.94 l=26.94
 xswa_p sap ZSEL0 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 
-* zero leg B on ZSEL1, twice the conductance of A
-xrzb_n gn zbn VSS sky130_fd_pr__res_high_po w=0.35 l=1.683
+* zero leg B on ZSEL1, 2.2 k and 0.85 k, twice the conductance of A
+xrzb_n gn zbn VSS sky130_fd_pr__res_high_po w=0.35 l=1.274
 xczb_n zbn sbn sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7
 xswb_n sbn ZSEL1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrzb_p gp zbp VSS sky130_fd_pr__res_high_po w=0.69 l=1.067
+xrzb_p gp zbp VSS sky130_fd_pr__res_high_po w=0.69 l=0.677
 xczb_p zbp sbp sky130_fd_pr__cap_mim_m3_1 w=26.94 l=26.94
 xswb_p sbp ZSEL1 VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=2 ad=5.22 as=10.4 pd=36.58 ps=73.16
 
