@@ -38,7 +38,6 @@ cloadn outn 0 50f
 save v(vdd) v(outp) v(outn) v(cal) v(done) v(clipped) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
 tran 50p 2.8u 0 100p
 let diff = v(outp) - v(outn)
-let adiff = abs(diff)
 let half = v(vdd)/2
 let bits = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half)
 let calx = v(cal) - half

@@ -32,9 +32,9 @@ The worst value is over the corners tt, ss_cold (ss, 1.62 V, -40 C, high R and C
 | Row | Limit | Worst | Range | Bench (schematic) |
 |---|---|---|---|---|
 | Transimpedance | at least 66 dBOhm | 67.6 dBOhm (ff_hot) | 67.6 to 69.1 | `ac` |
-| -3 dB bandwidth | at least 600 MHz | 700 MHz (ff_hot) | 700 to 1050 | `ac` |
+| -3 dB bandwidth | at least 600 MHz | 701 MHz (ff_hot) | 701 to 1052 | `ac` |
 | Group-delay deviation to 600 MHz (stretch) | at most 50 ps | 678 ps (ss_cold), missed | 279 to 678 | `ac` |
-| Input-referred noise to 1 GHz | at most 350 nA | 189 nA (ff_hot) | 171 to 189 | `noise` |
+| Input-referred noise to 1 GHz | at most 350 nA | 190 nA (ff_hot) | 171 to 190 | `noise` |
 | Eye opening, 50 uA pp PRBS7 at 1.25 Gb/s, tt | at least 50% | 77.2% | | `eye` |
 | Eye opening, every corner | at least 50% | 65.6% (ss_cold) | 65.6 to 90.4 | `eye` |
 | Residual offset after trim | at most 15 mV | 3.3 mV (ss_cold) | 0.05 to 3.3 | `cal`, logic co-simulated |
