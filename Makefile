@@ -5,10 +5,10 @@ CONFIG := signoff/armwake.toml
 SIM := signoff sim $(CONFIG)
 CORNERS := tt,ss_cold,ff_hot
 
-.PHONY: build layout layout-plot test check signoff burst plots tables cases light crossings \
+.PHONY: build layout layout-plot test check signoff burst plots datasheet-plots model-records tables cases light crossings \
 	first-stage final-stage ctle-boost dac-restart comparator-offset zsel-sweep cal-mismatch
 
-build: build/rtl/offset_search.vvp layout
+build: build/rtl/offset_search.vvp build/model/armwake.osdi build/logic/search_logic_cells.spice layout
 
 # drawn signal path
 LAYOUT_CELLS := first_stage ctle final_stage signal_path
@@ -20,9 +20,19 @@ $(LAYOUT_CELLS:%=build/gds/%.gds) &: layout/signal_path.py
 layout-plot: layout
 	$(PYTHON) layout/signal_path.py --out build/gds --png doc/signal_path_layout.png
 
-build/rtl/offset_search.vvp: rtl/offset_search.sv
+build/rtl/offset_search.vvp: rtl/offset_search.sv rtl/clock_gate.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -o $@ $<
+	iverilog -g2012 -Wall -s offset_search -o $@ $^
+
+# search logic in kit cells, for the power bench
+build/logic/search_logic_cells.spice: rtl/offset_search.sv flow/clock_gate.sv flow/config.mk flow/constraint.sdc \
+		flow/run.sh scripts/logic_netlist.py
+	flow/run.sh build/logic synth
+	$(PYTHON) scripts/logic_netlist.py build/logic/results/sky130hd/offset_search/base/1_2_yosys.v --out $@
+
+build/model/armwake.osdi: model/armwake.va
+	@mkdir -p $(dir $@)
+	openvaf -o $@ $<
 
 test: build
 	$(PYTHON) -m pytest -q tests
@@ -44,6 +54,15 @@ burst: build
 plots:
 	$(PYTHON) scripts/plot_burst.py build/signoff/armwake.sim.burst/spec/burst/tt doc/burst_tt.png \
 		--title "burst bench, tt, signal path extracted"
+
+# datasheet curves, from the ac, noise and eye benches at the three corners
+datasheet-plots: layout
+	$(SIM) ac noise eye --corner $(CORNERS) -j 2 --out build/signoff/datasheet
+	$(PYTHON) scripts/plot_datasheet.py build/signoff/datasheet/spec doc
+
+# PRBS15 bursts through the model and the sensitivity estimate, at the three corners
+model-records: build
+	$(PYTHON) scripts/model_records.py
 
 # generated inputs, committed
 tables:

@@ -32,6 +32,9 @@ ac dec 10 1meg 10meg
 let zmid = mag(v(outp) - v(outn))
 meas ac tz_mid find zmid at=1meg
 noise v(outp, outn) iin dec 20 1meg 1g 1
+setplot noise1
+let in_density = onoise_spectrum / ac1.tz_mid
+wrdata noise.txt in_density
 setplot noise2
 let in_rms_na = 1e9 * onoise_total / ac1.tz_mid
 let out_rms_uv = 1e6 * onoise_total

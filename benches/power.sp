@@ -1,7 +1,9 @@
 Active and power-down supply current
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
-.param vdd=1.8 code=32 zsel0=1 zsel1=0
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/build/logic/search_logic_cells.spice
+.param vdd=1.8 zsel0=1 zsel1=0
 
 vdd vdd 0 {vdd}
 
@@ -10,7 +12,11 @@ ven en_src 0 pwl(0 {vdd} 150n {vdd} 150.1n 0)
 ren en_src en 1k
 vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 rclk clk_src clk 50
-rcal cal 0 1k
+
+* Release rst_n at 210 ns, after EN has fallen, so that the code stays 32 and CAL low while the
+* front end is active, and the logic sleeps out of reset with its clock gated.
+vrst rst_src 0 pwl(0 0 210n 0 210.1n {vdd})
+rrst rst_src rst_n 1k
 
 * photodiode and pad, dark
 cpd in 0 250f
@@ -21,9 +27,16 @@ iref 0 iref pwl(0 40u 150n 40u 155n 0)
 rref iref 0 1meg
 cref iref 0 1p
 
-.include stored_code.inc
+* zero setting
+vz0 z0 0 {vdd*zsel0}
+vz1 z1 0 {vdd*zsel1}
+rz0 z0 zsel0 1k
+rz1 z1 zsel1 1k
 
 xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 zsel0 zsel1 vdd 0 armwake
+
+* search logic in kit cells, on the measured supply
+xlogic clk rst_n en cmp code0 code1 code2 code3 code4 code5 cal done clipped vdd 0 search_logic_cells
 
 * next stage
 cloadp outp 0 50f

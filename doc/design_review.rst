@@ -59,12 +59,13 @@ review before the signal path was drawn added five more, listed last.
      - ``clipped`` at code 0 is ambiguous: a trim of 0 and an offset beyond the range end alike.
      - Minor
      - One more trial at code 0 after the six bits, so the search takes 36 of the 64 cycles.
-     - Logic testbench, one case each side of code 0 and one beyond the range (not built yet)
+     - ``logic`` bench: cases trim_at_code_0, beyond_code_0, beyond_high_end and beyond_low_end of
+       ``rtl/offset_search_tb.sv``, logic_bench row
    * - 9
      - The power-down current omits the always-on logic's leakage.
      - Minor, inside the margin
-     - The power bench will include the synthesised logic's netlist of kit cells.
-     - ``power`` bench, power_down row, once the logic is synthesised (not built yet)
+     - The power bench includes the synthesised logic as a netlist of kit cells on the measured supply.
+     - ``power`` bench, power_down row
    * - 10
      - The line card's 25 MHz clock keeps running in sleep. About 20 flip-flops at 10 fF of clock load
        draw about 10 uA at 1.98 V, twice the power-down limit, while a bench with the clock held still
@@ -72,7 +73,7 @@ review before the signal path was drawn added five more, listed last.
      - Breaks power-down at ff_hot
      - The logic gates its own clock with a latch-based gate while EN is low or DONE is high, and EN low
        resets an unfinished search asynchronously. The power bench runs CLK through the sleep window.
-     - ``power`` bench with CLK running; the synthesised netlist in that bench is not built yet
+     - ``power`` bench with CLK running into the synthesised logic, power_down row
    * - 11
      - Wake-up judged only near code 32 hides a slow DAC, whose source and sink errors cancel there. At
        code 53 a 70% restart leaves 6.3 uA, 18 to 25 mV at the output.

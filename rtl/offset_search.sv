@@ -29,11 +29,13 @@ module offset_search (
 
     // Stop the clock once the code is stored or while the front end sleeps,
     // so that the sleep current carries no clock power.
-    always_latch begin
-        if (!clk) clock_enable = en && !done;
-    end
+    assign clock_enable = en && !done;
 
-    assign gated_clk = clk && clock_enable;
+    clock_gate search_clock_gate (
+        .clk      (clk),
+        .enable   (clock_enable),
+        .gated_clk(gated_clk)
+    );
 
     // A search cut short by EN low starts again from the middle code.
     assign search_rst_n = rst_n && (en || done);

@@ -1,0 +1,53 @@
+First stage response in the front end, for the model
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/first_stage.spice
+.include ../cells/ctle.spice
+.include ../cells/final_stage.spice
+.include ../cells/offset_dac.spice
+.include ../cells/comparator.spice
+.param vdd=1.8 code=32 zsel0=1 zsel1=0
+
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+
+* photodiode and pad
+iin 0 in dc 0 ac 1
+cpd in 0 250f
+cpad in 0 100f
+
+.include stored_code.inc
+.include bias_idle.inc
+
+* front end, wired as the top cell
+xfirst in v1 v1 en vdd 0 first_stage
+xctle v1 outp zsel0 zsel1 en vdd 0 ctle
+xfinal outp outn outn en vdd 0 final_stage
+xdac in iref code0 code1 code2 code3 code4 code5 en vdd 0 offset_dac
+xcmp outp outn clk cal en cmp vdd 0 comparator
+cw_in in 0 3f
+cw_v1 v1 0 3f
+cw_outp outp 0 3f
+cw_outn outn 0 3f
+
+* next stage
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+set num_threads=1
+save v(in) v(v1) v(outp) v(outn) i(vdd)
+
+* dark operating point
+op
+let in_v = v(in)
+let outp_v = v(outp)
+let outn_v = v(outn)
+let idd_ma = -1000 * i(vdd)
+print in_v outp_v outn_v idd_ma
+
+* first stage output per ampere at IN
+ac dec 50 1meg 10g
+wrdata model_first_stage.txt v(v1)
+.endc
+.end

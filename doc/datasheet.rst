@@ -1,0 +1,418 @@
+Armwake datasheet
+=================
+
+Armwake is a burst-mode linear transimpedance amplifier for the upstream port of a passive-optical-network
+line card, in SKY130 at 1.8 V. It turns the current of a photodiode into a pseudo-differential voltage
+with at least 66 dBOhm across 600 MHz, for 1.25 Gb/s NRZ. Between bursts you power it down with EN, and
+it comes back within 15 mV and 1% of its supply current in under 100 ns, so you can wake it from the
+grant that precedes each burst. It cancels its own input offset once, at power-on, and keeps the code in
+always-on logic through every sleep.
+
+Block diagram
+-------------
+
+::
+
+             IREF  CODE[5:0]                       CLK  CAL
+               |      |                             |    |
+            +--v------v--+                    +-----v----v-----+
+            | offset_dac |                    |   comparator   |--> CMP --> offset_search --> CODE, CAL, DONE
+            +-----+------+                    +---^--------^---+            (always on)
+                  |                               |  RC    |  RC
+ PD 250 fF  -->  IN --[first_stage]-- V1 --[ctle]-- OUTP --[final_stage]-- OUTN
+ pad 100 fF            Rf1 ~ 9 k          ZSEL[1:0]    |      Rf2 ~ 2 k       |
+                                                       +---- OUTP/OUTN to the next stage
+
+The first stage is a shunt-feedback inverter designed for about a third of the final bandwidth, so that
+its feedback resistor is large and its noise low. The CTLE restores the bandwidth with a high-passed
+inverter in parallel with a degenerated low-frequency transconductor, and its zero is set by ZSEL. The
+final stage is a shunt-feedback inverter, and the output is taken across its input (OUTP) and output
+(OUTN). A 6-bit current DAC at IN cancels the input offset, set by a successive-approximation search
+(``offset_search``) from a comparator on the output.
+
+Pins
+----
+
+The analog front end is the subcircuit ``armwake`` in ``cells/armwake.spice``, and the search logic is
+``offset_search`` in ``rtl/offset_search.sv``. You connect CODE, CAL and CMP between them.
+
+.. list-table:: armwake
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - IN
+     - input
+     - Photodiode anode. The input sits at about 0.88 V.
+   * - OUTP, OUTN
+     - output
+     - Pseudo-differential output. OUTP - OUTN rises with the photocurrent. Each drives up to 50 fF.
+   * - EN
+     - input
+     - High to operate, low to power down.
+   * - IREF
+     - input
+     - 40 uA reference current into the pin whenever EN is high.
+   * - CLK
+     - input
+     - Comparator clock, 25 MHz, the same clock as the logic's.
+   * - CAL
+     - input
+     - From offset_search. High while the comparator senses the offset.
+   * - CMP
+     - output
+     - Comparator decision, high when OUTP is above OUTN.
+   * - CODE0 to CODE5
+     - input
+     - Offset DAC code from offset_search. IN receives (32 - code) units of 1 uA.
+   * - ZSEL0, ZSEL1
+     - input
+     - CTLE zero setting, code 1 (ZSEL0 high, ZSEL1 low) nominal.
+   * - VDD, VSS
+     - supply
+     - 1.62 to 1.98 V, and ground. VSS taps the substrate.
+
+.. list-table:: offset_search
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 25 MHz line-card clock. It may run through sleep, since the logic gates it internally.
+   * - rst_n
+     - input
+     - Asynchronous reset, active low. In reset the code is 32 and CAL is low.
+   * - en
+     - input
+     - The front end's EN.
+   * - cmp
+     - input
+     - From the comparator.
+   * - code[5:0]
+     - output
+     - DAC code, held through sleep.
+   * - cal
+     - output
+     - High during the search.
+   * - done
+     - output
+     - High once the code is stored.
+   * - clipped
+     - output
+     - High when the search ended at code 63, or at code 0 with the offset beyond the range.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 85 C
+   * - Photodiode
+     - 250 fF, with 100 fF of pad at IN
+   * - Load
+     - 50 fF on each of OUTP and OUTN
+   * - IREF
+     - 40 uA while EN is high. It may start with EN (a mirror output of 1 MOhm and 1 pF reaching 40 uA
+       in 5 ns was simulated).
+   * - CLK
+     - 25 MHz, with 100 ps edges through 50 Ohm in every bench
+   * - Data
+     - 1.25 Gb/s NRZ, 5 uA to 55 uA in the eye tests
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from one ``signoff run signoff/armwake.toml`` on 2026-12-20, the run that
+the README's results table records, over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Typ is tt, and Min and Max are the least and
+greatest over the three corners, unless a corner is named. "Extracted" means that the first stage, CTLE
+and final stage were simulated from their capacitance-only extraction and the offset DAC and comparator
+from their schematics, with junction areas and estimated wire loads. The offsets are over 8 fixed-seed
+mismatch samples at each corner. ZSEL is at code 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Bench
+     - View
+   * - Transimpedance, midband
+     - 69.9
+     - 71.2
+     - 71.4
+     - dBOhm
+     - ``ac``
+     - extracted
+   * - -3 dB bandwidth
+     - 739
+     - 1042
+     - 1042
+     - MHz
+     - ``ac``
+     - extracted
+   * - Group-delay deviation to 600 MHz, half of peak to peak
+     - 289
+     - 468
+     - 713
+     - ps
+     - ``ac``
+     - extracted
+   * - Input-referred noise, to 1 GHz
+     - 177.7
+     - 194.6
+     - 198.0
+     - nA rms
+     - ``noise``
+     - extracted
+   * - Eye opening, 50 uA pp, PRBS7
+     - 64.5
+     - 77.2
+     - 91.3
+     - % of swing
+     - ``eye``
+     - extracted
+   * - Residual output offset after trim
+     - 0.35
+     -
+     - 6.3
+     - mV
+     - ``cal``, 8 samples a corner
+     - extracted, logic co-simulated
+   * - Output offset before trim
+     - 0.75
+     -
+     - 46.7
+     - mV
+     - ``cal``, 8 samples a corner
+     - extracted
+   * - Wake-up from EN, to 15 mV and 1% of supply current
+     - 40.1
+     - 42.8
+     - 49.1
+     - ns
+     - ``burst``
+     - extracted, logic co-simulated
+   * - Start-up after the supply ramp, to 15 mV and 1%
+     - 2.3
+     - 3.4
+     - 6.6
+     - ns
+     - ``burst``
+     - extracted
+   * - Eye of the first burst after wake-up, every bit
+     - 64.0
+     - 77.4
+     - 91.2
+     - % of swing
+     - ``burst``
+     - extracted, logic co-simulated
+   * - Phase margin, first stage
+     - 72.7
+     - 84.8
+     - 91.6
+     - deg
+     - ``loop``
+     - extracted
+   * - Phase margin, final stage
+     - 58.3
+     - 68.5
+     - 79.6
+     - deg
+     - ``loop``
+     - extracted
+   * - Active power
+     -
+     - 6.58
+     - 13.3 (ff_hot)
+     - mW
+     - ``power``
+     - extracted, logic as kit transistors
+   * - Power-down current, CLK running
+     -
+     - 0.23
+     - 0.29 (ff_hot)
+     - uA
+     - ``power``
+     - extracted, logic as kit transistors
+   * - Model bandwidth error against the transistors
+     - 0.30
+     - 0.30
+     - 1.47
+     - %
+     - ``model``
+     - model against extracted
+
+The group-delay deviation is a goal of 50 ps that the design misses. The search logic's testbench and
+reset test report no failure and no unknown output, and the routed logic has no violation, 25.5 ns of
+setup slack and 0.10 ns of hold slack over the slow and fast corners with a 5% derate (``logic`` and
+``flow`` benches).
+
+Start-up, calibration, sleep and wake-up
+----------------------------------------
+
+Power-on calibration runs once, in the dark, because the line card grants no burst during it.
+
+1. Ramp VDD with rst_n low. Hold rst_n low for at least 200 ns after VDD is within its range, with EN
+   high, IREF at 40 uA and CLK running. In reset the code is 32 and CAL is low, and the front end
+   settles to that state within 6.6 ns of the end of the ramp (``burst`` bench).
+2. Release rst_n between clock edges. On the first rising edge the logic raises CAL and holds code 32
+   for 8 cycles while the comparator settles. Each of the six bits is then tried for four cycles, from
+   the MSB, and kept when CMP is high. A last trial at code 0 tells a trim of 0 from an offset beyond
+   the range. DONE rises on the 37th edge (1.48 us at 25 MHz), CAL falls and the comparator switches
+   off. The search must end within 64 cycles, so you can allow 2.56 us.
+3. To sleep, pull EN low. Every analog block switches off through its header, and IREF may stop with
+   it. CLK may keep running: the logic gates its own clock while EN is low or DONE is high, and the code
+   is held.
+4. To wake, raise EN and start IREF. The front end is back within 15 mV and 1% of its supply current
+   within 49.1 ns at the slowest corner, so a burst may start 100 ns after EN.
+
+If EN falls before DONE, the search stops and starts again from code 32 when EN returns. rst_n low at
+any time returns the code to 32 and clears DONE and ``clipped``.
+
+.. list-table:: Timing
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+   * - rst_n low after VDD is in range
+     - 200 ns
+     -
+     -
+   * - CLK frequency
+     -
+     - 25 MHz
+     -
+   * - Search, from the release of rst_n to DONE
+     -
+     - 37 cycles
+     - 64 cycles
+   * - IREF start after EN rises
+     -
+     -
+     - 5 ns (simulated)
+   * - EN high to a burst
+     - 100 ns
+     -
+     -
+
+Zero setting
+------------
+
+ZSEL[1:0] switches zero legs onto the CTLE's high-passed gates. ZSEL0 adds one leg and ZSEL1 a leg of
+twice its conductance, so a higher code gives less boost. Code 1 is the setting that every row of this
+datasheet is measured at. The ``ac`` bench at each code (``make zsel-sweep``, signal path extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Bandwidth, tt
+     - Peaking, tt
+     - Bandwidth, ss_cold
+     - Peaking, ss_cold
+   * - 0
+     - 1201 MHz
+     - 5.2 dB
+     - 1085 MHz
+     - 6.4 dB
+   * - 1 (nominal)
+     - 1042 MHz
+     - 2.0 dB
+     - 952 MHz
+     - 3.6 dB
+   * - 2
+     - 831 MHz
+     - 1.4 dB
+     - 810 MHz
+     - 2.3 dB
+   * - 3
+     - 665 MHz
+     - 0.8 dB
+     - 710 MHz
+     - 1.4 dB
+
+The transimpedance does not change with the code (71.2 dBOhm at tt).
+
+Sensitivity estimate
+--------------------
+
+The sensitivity is an estimate from .noise. ngspice has no noise in transient, so the input-referred
+noise current of the ``noise`` bench (output noise to 1 GHz over the midband transimpedance, signal path
+extracted) is turned into the optical modulation amplitude that gives a bit-error ratio of 1e-12 with
+Gaussian noise, OMA = 2 Q i_rms / R, with Q = 7.034 and a responsivity R of 0.9 A/W (an InGaAs PIN
+photodiode at 1310 nm). The eye is an estimate from the Verilog-A model, fitted at each corner, over
+32,767 bits of PRBS15 at 1.25 Gb/s. Both come from ``make model-records`` (``tables/model_records.csv``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input noise
+     - OMA for 1e-12
+     - PRBS15 eye on the model
+   * - tt
+     - 194.6 nA
+     - 3.04 uW (-25.2 dBm)
+     - 85.3%
+   * - ss_cold
+     - 177.7 nA
+     - 2.78 uW (-25.6 dBm)
+     - 79.3%
+   * - ff_hot
+     - 198.0 nA
+     - 3.10 uW (-25.1 dBm)
+     - 86.6%
+
+The model is linear, so its eye is wider than the transistors' eye at 50 uA, where the CTLE's
+low-frequency transconductor starts to compress (77.2% at tt and 64.5% at ss_cold on the ``eye``
+bench). The estimate leaves out the photodiode's dark current and the noise of the following stage.
+
+Curves
+------
+
+The curves are drawn by ``scripts/plot_datasheet.py`` (``make datasheet-plots``) from one run of the
+``ac``, ``noise`` and ``eye`` benches at the three corners, and the burst by ``scripts/plot_burst.py``
+(``make burst plots``), all with the signal path extracted and the DAC and comparator from their
+schematics.
+
+Transimpedance against frequency, ZSEL code 1:
+
+.. image:: datasheet_transimpedance.png
+
+Input-referred noise density, the output noise over the midband transimpedance:
+
+.. image:: datasheet_noise.png
+
+Eye at 50 uA pp, PRBS7 at 1.25 Gb/s, at tt and at the corner with the smallest opening:
+
+.. image:: datasheet_eye.png
+
+Power-on, search, sleep, wake-up and the first burst at tt, with two more copies of the front end
+holding codes 0 and 63:
+
+.. image:: burst_tt.png
+
+Layout
+------
+
+The three signal-path cells are drawn by ``layout/signal_path.py`` and placed side by side, first
+stage, CTLE and final stage from the left (``make layout-plot``). Every figure marked extracted above
+comes from their capacitance-only extraction by Magic.
+
+.. image:: signal_path_layout.png
+   :width: 100%

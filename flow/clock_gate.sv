@@ -1,0 +1,15 @@
+// Clock gate on the kit's gating cell
+
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+    sky130_fd_sc_hd__dlclkp_1 gate_cell (
+        .CLK (clk),
+        .GATE(enable),
+        .GCLK(gated_clk)
+    );
+
+endmodule

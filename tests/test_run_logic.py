@@ -1,0 +1,54 @@
+"""Tests of the logic bench's log parser."""
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import run_logic  # noqa: E402
+
+GOOD = """offset_search_tb: 2 kOhm, 1 uA per LSB, front end settles in 100 ns
+  spread_01: code 1 for a trim of 1.70, clipped 0, DONE on cycle 37
+  FAIL spread_02: code 7 is more than one LSB from the trim 9.30
+offset_search_tb: 239 checks
+failure: spread_02: code 7 is more than one LSB from the trim 9.30
+failures = 1
+offset_search_tb finished
+rtl/offset_search_tb.sv:333: $finish called at 147640000 (1ps)
+"""
+
+
+def test_good_log_gives_its_count():
+    assert run_logic.parse_figure(GOOD, "failures", "offset_search_tb") == 1
+
+
+def test_missing_figure_line_fails():
+    log = GOOD.replace("failures = 1\n", "")
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse_figure(log, "failures", "offset_search_tb")
+
+
+@pytest.mark.parametrize("value", ["x", "", "-1", "1.5", "nan", "0 0"])
+def test_garbled_value_fails(value):
+    log = GOOD.replace("failures = 1", f"failures = {value}")
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse_figure(log, "failures", "offset_search_tb")
+
+
+def test_run_cut_short_fails():
+    log = GOOD.replace("offset_search_tb finished\n", "")
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse_figure(log, "failures", "offset_search_tb")
+
+
+def test_repeated_figure_fails():
+    log = GOOD.replace("failures = 1\n", "failures = 1\nfailures = 0\n")
+    with pytest.raises(run_logic.BenchError):
+        run_logic.parse_figure(log, "failures", "offset_search_tb")
+
+
+def test_every_testbench_is_in_rtl():
+    for top, _ in run_logic.BENCHES:
+        assert (run_logic.RTL / f"{top}.sv").is_file()

@@ -49,16 +49,28 @@ at each.
 | First burst eye, every corner | at least 50% | 64.0% (ss_cold) | 64.0 to 91.2 | `burst`, logic co-simulated |
 | First-stage loop phase margin | at least 45 deg | 72.7 deg (ss_cold) | 72.7 to 91.6 | `loop` |
 | Final-stage loop phase margin | at least 45 deg | 58.3 deg (ss_cold) | 58.3 to 79.6 | `loop` |
-| Active power, tt | at most 20 mW | 6.6 mW | | `power` |
-| Power-down current, ff_hot, CLK running | at most 5 uA | 0.08 uA | | `power` |
-| Model bandwidth error | at most 10% | not built yet | | `model` |
-| Logic testbench, reset test, flow | 0 failures, 0 unknowns, 0 violations, slack at least 0 | not built yet | | `logic`, `flow` |
+| Active power, tt | at most 20 mW | 6.58 mW | | `power`, search logic as kit transistors |
+| Power-down current, ff_hot, CLK running | at most 5 uA | 0.29 uA | | `power`, search logic as kit transistors |
+| Model bandwidth error against the transistors | at most 10% | 1.47% (ff_hot) | 0.30 to 1.47 | `model` |
+| Logic testbench failures | 0 | 0 | | `logic`, Icarus |
+| Unknown outputs after reset | 0 | 0 | | `logic`, Icarus |
+| Routing violations of the search logic | 0 | 0 | | `flow`, sky130hd |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 25.5 ns | | `flow` |
+| Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.097 ns | | `flow` |
 
-The drawn cells have no DRC error in KLayout's deck or Magic's full rules, and LVS matches. The rows not
-built yet stand in `signoff/pending`, so the armwake run ends in `SIGNOFF OPEN`, not `SIGNOFF PASS`, while
-the signal_path run ends in `SIGNOFF PASS`. Both planted faults of these configurations were caught: the
-comparator's bias switch driven by the wrong enable polarity fails the power-down row, and the first
-stage's feedback resistor drawn at the minimum width fails core_bandwidth.
+The drawn cells have no DRC error in KLayout's deck or Magic's full rules, and LVS matches. Both runs
+end in `SIGNOFF PASS`. The group-delay row is a stretch goal that the design misses, and it gates
+nothing. The four planted faults were caught:
+
+| Fault | Row that fails |
+|---|---|
+| The comparator's bias switch is driven by the inverted enable | power_down |
+| The CTLE's coupling capacitors are written and drawn at a tenth of their area | bandwidth |
+| The first stage's feedback resistor is drawn at the minimum width | core_bandwidth |
+| The search keeps a trial bit on the inverted comparator sense | logic_bench |
+
+The datasheet, `doc/datasheet.rst`, gives the operating sequence, the pins, the electrical table over the
+corners, the ZSEL settings, the sensitivity estimate and the main curves.
 
 The first burst after wake-up at tt, from `make burst` and `make plots`, with the copies of the front end
 that hold codes 0 and 63 drawn on the same EN edges (signal path extracted):
@@ -88,8 +100,10 @@ Other targets: `make layout` (GDS of the three signal-path cells in `build/gds/`
 (writes `doc/signal_path_layout.png`), `make tables` (gm/ID tables), `make first-stage`, `make
 final-stage`, `make ctle-boost`, `make dac-restart`, `make comparator-offset` (block benches at three
 corners), `make zsel-sweep` (the `ac` bench at ss_cold and tt for every ZSEL code), `make crossings`
-(block benches and the `ac` bench at six crossed corners) and `make cal-mismatch` (32 mismatch seeds at
-each corner). Their last results are recorded in `doc/design_notes.rst`.
+(block benches and the `ac` bench at six crossed corners), `make cal-mismatch` (32 mismatch seeds at
+each corner), `make model-records` (PRBS15 bursts through the model and the sensitivity estimate, into
+`tables/model_records.csv`) and `make datasheet-plots` (the datasheet's curves). Their last results are
+recorded in `doc/design_notes.rst` and `doc/datasheet.rst`.
 
 ## Bias and enable
 
@@ -104,7 +118,9 @@ start it earlier.
 |---|---|
 | `signoff` | The project's sign-off: it runs every bench at the corners and mismatch samples of the locked limits and judges each figure, and for the drawn cells runs DRC (KLayout and Magic), LVS (Magic and Netgen) and extraction. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on `signoff/pending`. |
 | ngspice 45 with XSPICE `d_cosim` (`ivlng`) | All benches, and the co-simulation of the search logic |
-| Icarus Verilog 13 | Compiles `rtl/offset_search.sv` for `d_cosim` |
+| Icarus Verilog 13 | Compiles `rtl/offset_search.sv` for `d_cosim`, and runs the logic's testbench and reset test |
+| OpenVAF | Compiles the Verilog-A model `model/armwake.va` for ngspice |
+| OpenROAD flow scripts with Yosys and OpenROAD (`$FLOW_HOME`) | Synthesis, place and route of the search logic on sky130hd, and its timing at the slow and fast corners |
 | Magic, Netgen and KLayout | Called by `signoff` for DRC, LVS and extraction; KLayout's Python module renders the layout plot |
 | SKY130 kit (`$PDK_ROOT/sky130A`) | Device models (the combined library), layers and rules |
 | Python 3 with NumPy, gdstk, matplotlib and pytest | Layout script, table generation, post scripts that measure eye, bandwidth and settling, and their tests |
@@ -115,10 +131,12 @@ start it earlier.
 |---|---|
 | `cells/` | One SPICE subcircuit a block: `first_stage`, `ctle`, `final_stage`, `offset_dac`, `comparator`, and the top `armwake` |
 | `layout/` | `signal_path.py`, the gdstk script that draws the three signal-path cells |
-| `rtl/` | `offset_search.sv`, the search and code retention |
+| `rtl/` | `offset_search.sv`, the search and code retention, its clock gate, its testbench and its reset test |
+| `model/` | `armwake.va`, the Verilog-A model |
+| `flow/` | The flow script, its configuration and constraints, the kit's clock gate, and the timing script |
 | `benches/` | One ngspice deck a bench, and the generated PRBS7 light sources |
-| `scripts/` | gm/ID table generator, light-source generator, the burst bench's runner, measurement code and post scripts |
-| `tables/` | Generated gm/ID tables |
+| `scripts/` | gm/ID table generator, light-source generator, the command benches (burst, model, logic, flow), measurement code, post scripts, the logic's netlist writer and the plot generators |
+| `tables/` | Generated gm/ID tables and the model's long records |
 | `tests/` | Measurement tests, their generated cases, and the planted faults |
 | `signoff/` | The configurations (`armwake`, `signal_path`, and `crossings` for the crossed corners), the copies of the locked limits, and the pending list |
-| `doc/` | Design notes, the design review table, and the plots |
+| `doc/` | The datasheet, design notes, the design review table, and the plots |
