@@ -25,7 +25,8 @@ be large and its noise low, and a CTLE restores the bandwidth.
 ## Results
 
 Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-20, which ran `signoff run
-signoff/signal_path.toml` and `signoff run signoff/armwake.toml` in 20 minutes on 8 cores. The three
+signoff/signal_path.toml` and `signoff run signoff/armwake.toml`; the whole of `.ci/run` took 24 minutes
+on 8 cores. The three
 signal-path cells were simulated from their extracted layout (capacitance only) and the offset DAC and
 comparator from their schematics, with junction areas and estimated wire loads. signoff's own table calls
 such a mixed netlist "schematic". The worst value is over the corners tt, ss_cold (ss, 1.62 V, -40 C, high
