@@ -42,6 +42,20 @@ def eye_traces(folder):
     return share, traces
 
 
+def finish(figure, axis, title, path):
+    """Label a frequency plot over the corners and write it."""
+    import matplotlib.pyplot as plt
+
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_title(title, fontsize=8)
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", linewidth=0.3)
+    figure.text(0.99, 0.01, NOTE, ha="right", fontsize=6, color="grey")
+    figure.tight_layout()
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("run", help="spec folder of a signoff sim run of ac, noise and eye at the three corners")
@@ -65,15 +79,8 @@ def main():
     axis.axvline(600e6, color="grey", linestyle=":", linewidth=0.8)
     axis.set_xlim(1e6, 1e10)
     axis.set_ylim(40, 80)
-    axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("transimpedance (dBOhm)")
-    axis.set_title(f"ac bench, {args.view}", fontsize=8)
-    axis.legend(fontsize=8)
-    axis.grid(True, which="both", linewidth=0.3)
-    figure.text(0.99, 0.01, NOTE, ha="right", fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_transimpedance.png", dpi=90)
-    plt.close(figure)
+    finish(figure, axis, f"ac bench, {args.view}", out / "datasheet_transimpedance.png")
 
     # input noise density
     print(f"plot_datasheet: reading {run}/noise", flush=True)
@@ -84,15 +91,8 @@ def main():
     axis.set_xlim(1e6, 1e9)
     axis.yaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
     axis.yaxis.set_minor_formatter(matplotlib.ticker.ScalarFormatter())
-    axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise / midband Tz (pA/rtHz)")
-    axis.set_title(f"noise bench (.noise), {args.view}", fontsize=8)
-    axis.legend(fontsize=8)
-    axis.grid(True, which="both", linewidth=0.3)
-    figure.text(0.99, 0.01, NOTE, ha="right", fontsize=6, color="grey")
-    figure.tight_layout()
-    figure.savefig(out / "datasheet_noise.png", dpi=90)
-    plt.close(figure)
+    finish(figure, axis, f"noise bench (.noise), {args.view}", out / "datasheet_noise.png")
 
     # eye at tt and at the worst corner
     print(f"plot_datasheet: reading {run}/eye", flush=True)

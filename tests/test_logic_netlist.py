@@ -41,10 +41,12 @@ def test_tie_cells_and_assigned_port():
 
 
 def test_unknown_cell_fails(tmp_path):
+    netlist = tmp_path / "unknown.v"
+    netlist.write_text((CASES / "logic_tiny.v").read_text().replace("sky130_fd_sc_hd__inv_1 _1_", "nokit_inv_1 _1_"))
     with pytest.raises(logic_netlist.NetlistError, match="nokit_inv_1"):
-        logic_netlist.convert(CASES / "logic_unknown_cell.v", kit())
+        logic_netlist.convert(netlist, kit())
     out = tmp_path / "cells.spice"
-    assert logic_netlist.main([str(CASES / "logic_unknown_cell.v"), "--out", str(out)]) == 1
+    assert logic_netlist.main([str(netlist), "--out", str(out)]) == 1
     assert not out.exists()
 
 
