@@ -44,7 +44,7 @@ The analog front end is the subcircuit ``armwake`` in ``cells/armwake.spice``, a
      - Description
    * - IN
      - input
-     - Photodiode anode. The input sits at about 0.88 V.
+     - Photodiode anode. The input sits at 0.88 V at tt (input_bias_v of the ``model`` bench, extracted).
    * - OUTP, OUTN
      - output
      - Pseudo-differential output. OUTP - OUTN rises with the photocurrent. Each drives up to 50 fF.
