@@ -11,6 +11,7 @@ from pathlib import Path
 
 import gdstk
 
+ROOT = Path(__file__).resolve().parents[1]
 GRID = 0.005
 
 LAYER = {
@@ -44,6 +45,36 @@ CLEAR = 0.65  # from a row's diffusion to any other diffusion or tap, on either 
 STRIP = 0.26  # met1 over a source or drain, wide enough for a via
 RES_SPACE = 0.48  # between a res_high_po and its dummy
 HEAD = 2.08  # res_high_po poly beyond the body at each end
+
+
+@dataclasses.dataclass
+class Device:
+    nodes: list
+    model: str
+    params: dict
+
+
+def devices(name):
+    """The instances of subcircuit name in cells/NAME.spice, by instance name, with numeric parameters."""
+    path = ROOT / "cells" / f"{name}.spice"
+    found, inside = {}, False
+    for line in path.read_text().splitlines():
+        words = line.split("*", 1)[0].split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1] == name
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x"):
+            nets = [word for word in words[1:] if "=" not in word]
+            params = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+            found[words[0]] = Device(nets[:-1], nets[-1].removeprefix("sky130_fd_pr__"),
+                                     {key: float(value) for key, value in params.items()})
+    if not found:
+        raise ValueError(f"{path}: no devices in subcircuit {name}")
+    return found
 
 
 def snap(value):
