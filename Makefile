@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: build layout layout-plot test check signoff burst plots datasheet-plots model-records tables cases light crossings \
-	first-stage final-stage ctle-boost dac-restart comparator-offset zsel-sweep cal-mismatch
+	first-stage final-stage ctle-boost dac-restart comparator-offset zsel-sweep cal-mismatch tcoil-study
 
 build: build/rtl/offset_search.vvp build/model/armwake.osdi build/logic/search_logic_cells.spice layout
 
@@ -39,11 +39,12 @@ test: build
 
 check: test signoff
 
-# Both configurations run even when the first fails, and either failure fails the target.
+# Every configuration runs even when one fails, and any failure fails the target.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: build
 	status=0; \
-	signoff run signoff/signal_path.toml || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 
@@ -95,10 +96,14 @@ comparator-offset: layout
 CROSSINGS := ss_cold_lowrc,ss_hot,ff_hot_low,ff_hot_highrc,sf,fs
 
 crossings: layout
-	signoff sim signoff/crossings.toml first_stage_ac final_stage_ac ctle_boost comparator_offset ac \
+	signoff sim sweeps/crossings.toml first_stage_ac final_stage_ac ctle_boost comparator_offset ac \
 		--corner $(CROSSINGS) -j 2
-	signoff sim signoff/crossings.toml dac_restart --corner $(CROSSINGS) --at code=0,32,63 -j 2 \
+	signoff sim sweeps/crossings.toml dac_restart --corner $(CROSSINGS) --at code=0,32,63 -j 2 \
 		--out build/signoff/crossings.dac
+
+# the kit's inductor between the pad and IN, against the plain input, at tt
+tcoil-study: layout
+	signoff sim sweeps/tcoil.toml tcoil --corner tt
 
 zsel-sweep: layout
 	$(SIM) ac --corner ss_cold,tt --at zsel0=0,1 --at zsel1=0,1

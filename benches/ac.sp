@@ -1,5 +1,4 @@
 Transimpedance, bandwidth and group delay
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
 .param vdd=1.8 code=32 zsel0=1 zsel1=0
 

@@ -1,17 +1,16 @@
 Burst operation: power-on, search, sleep, wake-up and first burst
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
 .include search_logic.inc
 .include light_burst.inc
 .param vdd=1.8 zsel0=1 zsel1=0
 
-* supply ramp in 200 ns with EN high; EN low from 1.9 us to 2.2 us
-vdd_main vdd_main 0 pwl(0 0 200n {vdd})
-ven en_src 0 pwl(0 0 200n {vdd} 1.9u {vdd} 1.9001u 0 2.2u 0 2.2001u {vdd})
+* supply step in 10 ns with EN high; EN low from 2.0 us to 2.3 us
+vdd_main vdd_main 0 pwl(0 0 10n {vdd})
+ven en_src 0 pwl(0 0 10n {vdd} 2u {vdd} 2.0001u 0 2.3u 0 2.3001u {vdd})
 ren en_src en 1k
 
-* reset held 200 ns after the ramp
-vrst rst_src 0 pwl(0 0 400n 0 400.1n {vdd})
+* reset held 200 ns after the step
+vrst rst_src 0 pwl(0 0 210n 0 210.1n {vdd})
 rrst rst_src rst_n 1k
 
 * 25 MHz clock, rising edges at 20 ns + k x 40 ns
@@ -25,7 +24,7 @@ rz0 z0 zsel0 1k
 rz1 z1 zsel1 1k
 
 * bias generator follows EN, a mirror output of 1 MOhm and 1 pF ramping in 5 ns
-iref_main 0 iref_main pwl(0 0 200n 40u 1.9u 40u 1.905u 0 2.2u 0 2.205u 40u)
+iref_main 0 iref_main pwl(0 0 10n 40u 2u 40u 2.005u 0 2.3u 0 2.305u 40u)
 rref_main iref_main 0 1meg
 cref_main iref_main 0 1p
 
@@ -40,14 +39,23 @@ cloadn outn 0 50f
 
 .control
 set num_threads=1
-save v(outp) v(outn) i(vdd_main) v(done) v(clipped) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vdd_main)
-tran 20p 2.62u 0 50p
-let diff_main = v(outp) - v(outn)
+save v(outp) v(outn) i(vdd_main) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vdd_main)
+tran 20p 2.72u 0 50p
 let idd_main = -i(vdd_main)
-wrdata burst.txt diff_main idd_main
+wrdata main.txt v(outp) v(outn) idd_main
+
+* stored code and DONE before EN falls, in sleep and after the wake
 let half = v(vdd_main)/2
 let bits = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half)
-meas tran code_stored find bits at=2.15u
-meas tran done_stored find v(done) at=2.15u
+let donex = v(done) - half
+let done_high = v(done) gt half
+meas tran done_rise when donex=0 rise=1
+meas tran code_before find bits at=1.995u
+meas tran code_sleep find bits at=2.25u
+meas tran code_wake find bits at=2.35u
+meas tran done_before find done_high at=1.995u
+meas tran done_sleep find done_high at=2.25u
+let done_rise_ns = done_rise * 1e9
+print done_rise_ns
 .endc
 .end

@@ -1,38 +1,38 @@
 Wake-up at the end codes, dark
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
 .param vdd=1.8 zsel0=1 zsel1=0
 
-* These copies show the DAC restart where its source and sink halves no longer cancel. They sleep for
-* the same 300 ns as the searched front end, on a shorter timeline, because they need no search.
+* These copies show the DAC restart where its source and sink halves no longer cancel. They need no
+* search, so they sleep for the same 300 ns as the searched front end on a shorter timeline.
 
-* supply ramp in 200 ns with EN high; EN low from 600 ns to 900 ns
-vdd_code0 vdd_code0 0 pwl(0 0 200n {vdd})
-vdd_code63 vdd_code63 0 pwl(0 0 200n {vdd})
-ven en_src 0 pwl(0 0 200n {vdd} 600n {vdd} 600.1n 0 900n 0 900.1n {vdd})
+* supply step in 10 ns with EN high; EN low from 600 ns to 900 ns
+vdd_code0 vdd_code0 0 pwl(0 0 10n {vdd})
+vdd_code63 vdd_code63 0 pwl(0 0 10n {vdd})
+ven en_src 0 pwl(0 0 10n {vdd} 600n {vdd} 600.1n 0 900n 0 900.1n {vdd})
 ren en_src en 1k
 
 * 25 MHz clock of the line card, which keeps running
 vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 rclk clk_src clk 50
 
-* zero setting, end codes and idle comparator
+* zero setting, stored codes and idle comparator
 vz0 z0 0 {vdd*zsel0}
 vz1 z1 0 {vdd*zsel1}
 rz0 z0 zsel0 1k
 rz1 z1 zsel1 1k
-vhigh high_src 0 pwl(0 0 200n {vdd})
+vhigh high_src 0 pwl(0 0 10n {vdd})
 rhigh high_src high 1k
 rlow low 0 1k
 rcal_idle cal_idle 0 1k
 
 * bias generators follow EN, each a mirror output of 1 MOhm and 1 pF ramping in 5 ns
-iref_code0 0 iref_code0 pwl(0 0 200n 40u 600n 40u 605n 0 900n 0 905n 40u)
-rref_code0 iref_code0 0 1meg
-cref_code0 iref_code0 0 1p
-iref_code63 0 iref_code63 pwl(0 0 200n 40u 600n 40u 605n 0 900n 0 905n 40u)
-rref_code63 iref_code63 0 1meg
-cref_code63 iref_code63 0 1p
+.subckt line_card_bias out
+iref 0 out pwl(0 0 10n 40u 600n 40u 605n 0 900n 0 905n 40u)
+rref out 0 1meg
+cref out 0 1p
+.ends line_card_bias
+xref_code0 iref_code0 line_card_bias
+xref_code63 iref_code63 line_card_bias
 
 * front ends holding codes 0 and 63
 cpd0 in0 0 250f
@@ -51,10 +51,9 @@ cloadn63 outn63 0 50f
 set num_threads=1
 save v(outp0) v(outn0) v(outp63) v(outn63) i(vdd_code0) i(vdd_code63)
 tran 20p 1.32u 0 50p
-let diff_code0 = v(outp0) - v(outn0)
 let idd_code0 = -i(vdd_code0)
-let diff_code63 = v(outp63) - v(outn63)
 let idd_code63 = -i(vdd_code63)
-wrdata ends.txt diff_code0 idd_code0 diff_code63 idd_code63
+wrdata code0.txt v(outp0) v(outn0) idd_code0
+wrdata code63.txt v(outp63) v(outn63) idd_code63
 .endc
 .end

@@ -1,5 +1,4 @@
 Offset calibration with the search logic
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
 .include search_logic.inc
 .param vdd=1.8 zsel0=1 zsel1=0
@@ -45,8 +44,10 @@ let calx = v(cal) - half
 meas tran untrimmed avg diff from=150n to=200n
 meas tran trimmed avg diff from=2740n to=2780n
 meas tran code_final find bits at=2780n
-meas tran done_final find v(done) at=2780n
-meas tran clipped_final find v(clipped) at=2780n
+let done_high = v(done) gt half
+let clipped_high = v(clipped) gt half
+meas tran done_final find done_high at=2780n
+meas tran clipped_final find clipped_high at=2780n
 meas tran cal_rise when calx=0 rise=1
 meas tran cal_fall when calx=0 fall=1
 let offset_untrimmed_mv = 1000*abs(untrimmed)

@@ -1,5 +1,4 @@
 Comparator offset, decision time and supply current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/comparator.spice
 .param vdd=1.8
 .param vcm=0.9

@@ -1,5 +1,4 @@
 Offset DAC restart after enable
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/offset_dac.spice
 .param vdd=1.8
 .param code=32

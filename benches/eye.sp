@@ -1,5 +1,4 @@
 Eye opening at 1.25 Gb/s
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
 .include light_eye.inc
 .param vdd=1.8 code=32 zsel0=1 zsel1=0

@@ -1,5 +1,4 @@
 First stage transimpedance and bandwidth
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/first_stage.spice
 .param vdd=1.8
 

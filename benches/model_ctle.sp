@@ -1,5 +1,4 @@
 CTLE and final stage driven at V1, for the model
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/first_stage.spice
 .include ../cells/ctle.spice
 .include ../cells/final_stage.spice

@@ -1,5 +1,4 @@
 First stage response in the front end, for the model
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/first_stage.spice
 .include ../cells/ctle.spice
 .include ../cells/final_stage.spice

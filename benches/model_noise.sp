@@ -1,5 +1,4 @@
 Input-referred noise spectrum, for the model
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
 .param vdd=1.8 code=32 zsel0=1 zsel1=0
 

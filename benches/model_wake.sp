@@ -1,5 +1,4 @@
 Wake-up from EN with the stored code, for the model
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
 .param vdd=1.8 code=32 zsel0=1 zsel1=0
 

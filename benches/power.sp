@@ -1,7 +1,5 @@
 Active and power-down supply current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/logic/search_logic_cells.spice
 .param vdd=1.8 zsel0=1 zsel1=0
 

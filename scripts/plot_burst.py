@@ -14,7 +14,7 @@ import post_burst  # noqa: E402
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("run", help="run folder of the burst bench, holding burst.txt and ends.txt")
+    parser.add_argument("run", help="run folder of the burst bench, holding main.txt and the end-code files")
     parser.add_argument("out", help="PNG to write")
     parser.add_argument("--title", default="")
     args = parser.parse_args()
@@ -23,18 +23,22 @@ def main():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    print(f"plot_burst: reading {args.run}/burst.txt and ends.txt", flush=True)
-    time, waves = post_burst.load(pathlib.Path(args.run) / "burst.txt", post_burst.MAIN)
-    ends_time, ends = post_burst.load(pathlib.Path(args.run) / "ends.txt", post_burst.ENDS)
+    print(f"plot_burst: reading the front ends in {args.run}", flush=True)
+    folder = pathlib.Path(args.run)
+    main_end = post_burst.FrontEnd(folder / "main.txt")
     figure, (top, middle, eye) = plt.subplots(3, 1, figsize=(8, 8), gridspec_kw={"height_ratios": [2, 1, 2]})
-    labels = {"main": "searched code", "code0": "code 0", "code63": "code 63"}
 
-    # Draw the end codes on the searched front end's time axis, with their EN edges aligned.
-    shift = post_burst.EN_RISE - post_burst.ENDS_EN_RISE
-    traces = [("main", time, waves["main"])] + [(name, ends_time + shift, ends[name]) for name in post_burst.ENDS]
-    for name, axis, (diff, current) in traces:
-        top.plot(axis * 1e6, diff * 1e3, linewidth=0.8, label=labels[name])
-        middle.plot(axis * 1e6, current * 1e3, linewidth=0.8)
+    # Draw the end codes on the searched front end's time axis, with their first wake aligned.
+    shift = post_burst.EN_RISE - post_burst.SHORT_SLEEP_EN_RISE
+    traces = [("searched code", main_end.time, main_end)]
+    for code in (0, 63):
+        front_end = post_burst.FrontEnd(folder / f"code{code}.txt")
+        inside = front_end.time + shift <= main_end.time[-1]
+        traces.append((f"code {code}", front_end.time[inside] + shift, front_end))
+    for label, axis, front_end in traces:
+        count = len(axis)
+        top.plot(axis * 1e6, front_end.diff[:count] * 1e3, linewidth=0.8, label=label)
+        middle.plot(axis * 1e6, front_end.current[:count] * 1e3, linewidth=0.8)
     top.set_ylim(-150, 250)
     top.set_ylabel("OUTP - OUTN (mV)")
     top.legend(loc="upper left", fontsize=8)
@@ -42,7 +46,7 @@ def main():
     middle.set_xlabel("time (us)")
 
     # fold the first burst on two unit intervals
-    diff = waves["main"][0]
+    time, diff = main_end.time, main_end.diff
     unit = light_source.UNIT
     step = unit / 160
     grid = post_burst.BURST_START + np.arange(0, (post_burst.BURST_BITS // 2 * 2 - 2) * unit, step)

@@ -12,6 +12,8 @@ import measure  # noqa: E402
 
 MIDBAND_HZ = 1e6
 GROUP_DELAY_TOP_HZ = 600e6
+# A low-frequency doublet would lift this level above the 1 MHz one and overstate the bandwidth.
+INBAND_HZ = 100e6
 
 
 def figures(path):
@@ -21,11 +23,14 @@ def figures(path):
     # differential output, OUTP - OUTN, per ampere at IN
     gain = (p_real - n_real) + 1j * (p_imag - n_imag)
     magnitude = np.abs(gain)
+    midband = measure.midband(freq, magnitude, MIDBAND_HZ)
     return {
-        "tz_dbohm": 20 * math.log10(measure.midband(freq, magnitude, MIDBAND_HZ)),
+        "tz_dbohm": 20 * math.log10(midband),
         "bw_mhz": measure.bandwidth(freq, magnitude, MIDBAND_HZ) / 1e6,
         "gd_ripple_ps": measure.group_delay_ripple(freq, np.angle(gain), MIDBAND_HZ, GROUP_DELAY_TOP_HZ) * 1e12,
-        "peak_db": 20 * math.log10(magnitude.max() / measure.midband(freq, magnitude, MIDBAND_HZ)),
+        "peak_db": 20 * math.log10(magnitude.max() / midband),
+        "inband_db": 20 * math.log10(measure.midband(freq, magnitude, INBAND_HZ) / midband),
+        "bw_inband_mhz": measure.bandwidth(freq, magnitude, INBAND_HZ) / 1e6,
     }
 
 

@@ -10,34 +10,53 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import light_source  # noqa: E402
 import measure  # noqa: E402
 
-RAMP_END = 200e-9
-RESET_END = 400e-9
-EN_RISE = 2.2e-6
-WAKE_REFERENCE = EN_RISE + 400e-9
+STEP_END = 10e-9
+RESET_END = 210e-9
+EN_RISE = 2.3e-6
+WAKE_AFTER = 400e-9
 BURST_START, BURST_BITS, _ = light_source.SOURCES["light_burst"]
 BURST_END = BURST_START + BURST_BITS * light_source.UNIT + 20e-9
-# the end-code copies wake on their own shorter timeline
-ENDS_EN_RISE = 0.9e-6
-ENDS_WAKE_REFERENCE = ENDS_EN_RISE + 400e-9
+# EN rises after the copies' sleeps: 300 ns for each, and 5 us more for the copy at the reset code
+SHORT_SLEEP_EN_RISE = 0.9e-6
+ENDS = {"code0": {"": SHORT_SLEEP_EN_RISE}, "code63": {"": SHORT_SLEEP_EN_RISE},
+        "code32": {"": SHORT_SLEEP_EN_RISE, "_long": 6.4e-6}}
+# code 32 is the searched front end's reset state, so its values after a wake are the start-up reference
+STARTUP_REFERENCE = ("code32", SHORT_SLEEP_EN_RISE + WAKE_AFTER)
 OUTPUT_BAND = 15e-3
 CURRENT_SHARE = 0.01
+# A live reference has both outputs at the trip point of V1, within the untrimmed offset.
+TRIP_BAND = 0.1
 # The supply current is averaged over this window to take out clock and switching spikes.
 CURRENT_WINDOW = 2e-9
-MAIN = ("main",)
-ENDS = ("code0", "code63")
 
 
-def load(path, names):
-    """Output difference and supply current of each named front end, on one time axis."""
-    columns = measure.read_columns(path, 2 * 2 * len(names))
-    time = columns[0]
-    for index in range(2, len(columns), 2):
-        if not np.array_equal(time, columns[index]):
-            raise measure.MeasureError(f"{path}: the vectors were written at different times")
-    waves = {}
-    for number, name in enumerate(names):
-        waves[name] = (columns[4 * number + 1], columns[4 * number + 3])
-    return time, waves
+class FrontEnd:
+    """Outputs, supply current and, where written, V1 of one front end, on one time axis."""
+
+    def __init__(self, path, with_v1=False):
+        columns = measure.read_columns(path, 8 if with_v1 else 6)
+        self.time = columns[0]
+        for index in range(2, len(columns), 2):
+            if not np.array_equal(self.time, columns[index]):
+                raise measure.MeasureError(f"{path}: the vectors were written at different times")
+        self.outp, self.outn, self.current = columns[1], columns[3], columns[5]
+        self.v1 = columns[7] if with_v1 else None
+        self.diff = self.outp - self.outn
+
+    def window(self, start, stop):
+        inside = (self.time >= start) & (self.time <= stop)
+        part = FrontEnd.__new__(FrontEnd)
+        part.time, part.outp, part.outn, part.current = (self.time[inside], self.outp[inside],
+                                                         self.outn[inside], self.current[inside])
+        part.diff = self.diff[inside]
+        part.v1 = None if self.v1 is None else self.v1[inside]
+        return part
+
+    def values(self, at):
+        """Outputs and averaged supply current just before an instant."""
+        grid, average = smooth(self.time, self.current, CURRENT_WINDOW)
+        return {"diff": reference(self.time, self.diff, at), "outp": reference(self.time, self.outp, at),
+                "outn": reference(self.time, self.outn, at), "supply": reference(grid, average, at)}
 
 
 def smooth(time, value, window):
@@ -55,56 +74,88 @@ def reference(time, value, at, span=5e-9):
     return float(value[inside].mean())
 
 
-def settled(time, value, start, target, tolerance, stop):
-    return measure.settle_time(time, value, start, target, tolerance, stop)
+def check_reference(front_end, at):
+    """Fail unless both outputs of the reference sit within the trip band of its V1."""
+    v1 = reference(front_end.time, front_end.v1, at)
+    for name in ("outp", "outn"):
+        level = reference(front_end.time, getattr(front_end, name), at)
+        if abs(level - v1) > TRIP_BAND:
+            raise measure.MeasureError(f"the start-up reference is not live: {name} is {level:.3f} V against "
+                                       f"V1 at {v1:.3f} V")
+
+
+def settling(front_end, start, target, stop):
+    """Settling time of each criterion to the target values: both outputs and their difference within the
+    output band, and the averaged supply current within its share. Returns {criterion: seconds}."""
+    times = {}
+    for name in ("diff", "outp", "outn"):
+        times[name] = measure.settle_time(front_end.time, getattr(front_end, name), start, target[name],
+                                          OUTPUT_BAND, stop)
+    grid, average = smooth(front_end.time, front_end.current, CURRENT_WINDOW)
+    times["supply"] = measure.settle_time(grid, average, start, target["supply"],
+                                          CURRENT_SHARE * abs(target["supply"]), stop)
+    return times
 
 
 def slowest(times):
-    """The largest of named settling times."""
+    """The name and value of the largest of named settling times."""
     if not times:
         raise measure.MeasureError("no settling time to compare")
-    return max(times.values())
+    name = max(times, key=times.get)
+    return name, times[name]
 
 
-def settling(time, diff, current, start, at, stop):
-    """Settling of the output and of the averaged supply current to their values at a reference time."""
-    grid, average = smooth(time, current, CURRENT_WINDOW)
-    final_current = reference(grid, average, at)
-    output = settled(time, diff, start, reference(time, diff, at), OUTPUT_BAND, stop)
-    supply = settled(grid, average, start, final_current, CURRENT_SHARE * abs(final_current), stop)
-    return max(output, supply)
-
-
-def wake_with_burst(time, diff, current):
+def wake_with_burst(front_end):
     """Wake-up of the front end that receives the burst, judged before the burst starts.
 
     Where it has not settled by then, the first settled instant after the burst is taken.
     """
+    at = EN_RISE + WAKE_AFTER
+    target = front_end.values(at)
     try:
-        return settling(time, diff, current, EN_RISE, WAKE_REFERENCE, BURST_START)
+        return settling(front_end, EN_RISE, target, BURST_START)
     except measure.MeasureError:
-        after = time >= BURST_END
-        return BURST_END - EN_RISE + settling(time[after], diff[after], current[after], BURST_END, WAKE_REFERENCE, WAKE_REFERENCE)
+        after = front_end.window(BURST_END, at)
+        return {name: BURST_END - EN_RISE + value
+                for name, value in settling(after, BURST_END, target, at).items()}
+
+
+def report(name, times):
+    criterion, value = slowest(times)
+    print(f"post_burst: {name} set by {criterion}, {value * 1e9:.4g} ns", file=sys.stderr)
+    print(f"{name}_ns = {value * 1e9:.4g}")
+    return value
 
 
 def main(folder):
-    print(f"post_burst: reading {folder / 'burst.txt'} and {folder / 'ends.txt'}", file=sys.stderr)
-    time, waves = load(folder / "burst.txt", MAIN)
-    diff, current = waves["main"]
-    startup = settling(time, diff, current, RAMP_END, RESET_END, RESET_END)
-    wakes = {"main": wake_with_burst(time, diff, current)}
-    ends_time, ends = load(folder / "ends.txt", ENDS)
-    for name in ENDS:
-        wakes[name] = settling(ends_time, *ends[name], ENDS_EN_RISE, ENDS_WAKE_REFERENCE, ENDS_WAKE_REFERENCE)
-    burst = (time >= BURST_START - 10e-9) & (time <= BURST_END)
-    share, _ = measure.eye_opening(time[burst], diff[burst], measure.prbs7(BURST_BITS), light_source.UNIT,
-                                   BURST_START, [light_source.UNIT * k for k in range(4)])
-    print(f"startup_ns = {startup * 1e9:.4g}")
-    for name, value in wakes.items():
-        print(f"wake_{name}_ns = {value * 1e9:.4g}")
-    print(f"wake_ns = {slowest(wakes) * 1e9:.4g}")
+    print(f"post_burst: reading the front ends in {folder}", file=sys.stderr)
+    main_end = FrontEnd(folder / "main.txt")
+    ends = {name: FrontEnd(folder / f"{name}.txt", with_v1=name == STARTUP_REFERENCE[0]) for name in ENDS}
+
+    # start-up against the independent reference
+    check_reference(ends[STARTUP_REFERENCE[0]], STARTUP_REFERENCE[1])
+    startups = {"main": report("startup_main", settling(main_end, STEP_END,
+                                                        ends[STARTUP_REFERENCE[0]].values(STARTUP_REFERENCE[1]),
+                                                        RESET_END))}
+    for name, front_end in ends.items():
+        own = front_end.values(SHORT_SLEEP_EN_RISE + WAKE_AFTER)
+        startups[name] = report(f"startup_{name}", settling(front_end, STEP_END, own, RESET_END))
+
+    # wake-ups after short and long sleeps
+    wakes = {"main": report("wake_main", wake_with_burst(main_end))}
+    for name, front_end in ends.items():
+        for suffix, rise in ENDS[name].items():
+            target = front_end.values(rise + WAKE_AFTER)
+            wakes[name + suffix] = report(f"wake_{name}{suffix}",
+                                          settling(front_end, rise, target, rise + WAKE_AFTER))
+
+    burst = (main_end.time >= BURST_START - 10e-9) & (main_end.time <= BURST_END)
+    share, _ = measure.eye_opening(main_end.time[burst], main_end.diff[burst], measure.prbs7(BURST_BITS),
+                                   light_source.UNIT, BURST_START, [light_source.UNIT * k for k in range(4)])
+    print(f"startup_ns = {slowest(startups)[1] * 1e9:.4g}")
+    print(f"wake_ns = {slowest(wakes)[1] * 1e9:.4g}")
     print(f"eye_pct = {100 * share:.4g}")
-    print(f"idd_active_ma = {reference(time, current, WAKE_REFERENCE) * 1e3:.4g}")
+    print(f"idd_active_ma = {main_end.values(EN_RISE + WAKE_AFTER)['supply'] * 1e3:.4g}")
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Burst bench: the searched front end and the end-code wake-ups, simulated side by side."""
+"""Burst bench: the searched front end, the end-code wake-ups and the long sleep, simulated side by side."""
 
 import os
 import pathlib
@@ -13,8 +13,12 @@ import measure  # noqa: E402
 import post_burst  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-DECKS = {"burst": ROOT / "benches" / "burst.sp", "ends": ROOT / "benches" / "burst_ends.sp"}
+DECKS = {name: ROOT / "benches" / f"{name}.sp" for name in ("burst", "burst_ends", "burst_sleep")}
 LOGIC = ROOT / "build" / "rtl" / "offset_search.vvp"
+STORED_CODE_FIGURES = ("done_rise_ns", "done_before", "done_sleep", "code_before", "code_sleep", "code_wake")
+EN_FALL_NS = 2000.0
+CLOCK_NS = 40.0
+DONE_MARGIN_CYCLES = 4
 # what ngspice prints when a line or an analysis fails
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation interrupted|run simulation\(s\) aborted|doAnalyses:",
                      re.IGNORECASE | re.MULTILINE)
@@ -68,7 +72,7 @@ def simulate(folder):
         raise measure.MeasureError(f"{LOGIC} is missing; run make build")
     shutil.copy(LOGIC, folder / LOGIC.name)
 
-    # start both decks, one thread each
+    # start the decks, one thread each
     runs = {}
     for name in DECKS:
         deck = write_deck(name, folder, cells)
@@ -78,6 +82,7 @@ def simulate(folder):
                                        stderr=subprocess.STDOUT), log)
 
     # wait and check each log
+    figures = {}
     for name, (process, log) in runs.items():
         code = process.wait()
         log.close()
@@ -87,11 +92,38 @@ def simulate(folder):
         if code != 0 or failed:
             reason = failed.group(0).strip() if failed else f"exit code {code}"
             raise measure.MeasureError(f"{name}.run.sp failed ({reason}); see {folder / (name + '.log')}")
-        sys.stdout.write("".join(line + "\n" for line in text.splitlines() if re.match(r"^\w+\s*=\s*\S", line)))
+        lines = [line for line in text.splitlines() if re.match(r"^\w+\s*=\s*\S", line)]
+        sys.stdout.write("".join(line + "\n" for line in lines))
+        for line in lines:
+            key, value = (word.strip() for word in line.split("=", 1))
+            figures[key] = value.split()[0]
+    return figures
+
+
+def check_stored_code(figures):
+    """Fail unless DONE was high when EN fell, at least four clock cycles after it rose, and the code was
+    the same before EN fell, in sleep and after the wake."""
+    try:
+        values = {name: float(figures[name]) for name in STORED_CODE_FIGURES}
+    except KeyError as error:
+        raise measure.MeasureError(f"the burst deck printed no {error.args[0]}") from None
+    except ValueError as error:
+        raise measure.MeasureError(f"unparsed figure of the burst deck ({error})") from None
+    if values["done_before"] != 1 or values["done_sleep"] != 1:
+        raise measure.MeasureError("DONE was low when EN fell or in sleep, so the wake searched again")
+    margin = (EN_FALL_NS - values["done_rise_ns"]) / CLOCK_NS
+    if margin < DONE_MARGIN_CYCLES:
+        raise measure.MeasureError(f"EN fell {margin:.2f} clock cycles after DONE, fewer than {DONE_MARGIN_CYCLES}")
+    codes = {values[name] for name in ("code_before", "code_sleep", "code_wake")}
+    if len(codes) != 1:
+        raise measure.MeasureError(f"the stored code moved: before EN fell {values['code_before']:g}, in sleep "
+                                   f"{values['code_sleep']:g}, after the wake {values['code_wake']:g}")
+    print(f"run_burst: code {values['code_before']:g} stored, DONE {margin:.2f} cycles before EN fell",
+          file=sys.stderr)
 
 
 def main(folder):
-    simulate(folder)
+    check_stored_code(simulate(folder))
     post_burst.main(folder)
 
 

@@ -258,12 +258,11 @@ def fit_noise(freq, input_density, in_rms, shape):
 
 
 def wake_time(path):
-    """Wake-up time after EN rises, as the burst bench judges it: the output within 15 mV and the supply
-    current within 1% of their final values, from a file of OUTP, OUTN and the supply current."""
-    time, outp, time_n, outn, time_i, current = measure.read_columns(path, 6)
-    if not (np.array_equal(time, time_n) and np.array_equal(time, time_i)):
-        raise measure.MeasureError(f"{path}: the vectors were written at different times")
-    wake = post_burst.settling(time, outp - outn, current, EN_RISE, WAKE_END, WAKE_END)
+    """Wake-up time after EN rises, as the burst bench judges it: each output and their difference within
+    15 mV and the supply current within 1% of their final values, from a file of OUTP, OUTN and the supply
+    current."""
+    front_end = post_burst.FrontEnd(path)
+    _, wake = post_burst.slowest(post_burst.settling(front_end, EN_RISE, front_end.values(WAKE_END), WAKE_END))
     if wake <= 0:
         raise measure.MeasureError(f"{path}: no wake-up transient")
     return wake

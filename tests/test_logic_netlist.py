@@ -29,6 +29,7 @@ def test_tiny_netlist_follows_kit_port_order():
     assert "xheld_0___DFF_PN0_ clk cmp rst_n VSS VSS VDD VDD n_held_0_ sky130_fd_sc_hd__dfrtp_1" in text
     assert "x_8_ en VDD VSS VSS VDD VDD code5 sky130_fd_sc_hd__nand2_1" in text
     assert not any("tapvpwrvgnd" in line for line in text)
+    assert f".include {kit().resolve()}" in text
 
 
 def test_tie_cells_and_assigned_port():

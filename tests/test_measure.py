@@ -61,6 +61,20 @@ def test_post_ac_figures(tmp_path):
     assert figures["bw_mhz"] == pytest.approx(800, rel=0.01)
 
 
+def test_post_ac_in_band_level_shows_a_doublet(tmp_path):
+    freq = np.logspace(6, 10, 401)
+    pole = 1 / (1 + 1j * freq / 500e6)
+    doublet = (1 + 1j * freq / 25e6) / (1 + 1j * freq / 28.5e6)
+    for name, gain in (("flat", 2800 * pole), ("doublet", 2800 * pole * doublet)):
+        np.savetxt(tmp_path / "ac.txt", np.column_stack([freq, gain.real, gain.imag, freq, 0 * freq, 0 * freq]))
+        figures = post_ac.figures(tmp_path / "ac.txt")
+        level = abs(np.interp(100e6, freq, gain)) / abs(gain[0])
+        assert figures["inband_db"] == pytest.approx(20 * math.log10(level), abs=0.02), name
+    # The doublet's zero lies below its pole, so it lifts the 100 MHz level by about 0.9 dB.
+    assert figures["inband_db"] == pytest.approx(0.89, abs=0.03)
+    assert figures["bw_inband_mhz"] < figures["bw_mhz"]
+
+
 def test_post_ac_swapped_outputs_keep_magnitude(tmp_path):
     freq, gain = response("ac_pole_500mhz.txt")
     np.savetxt(tmp_path / "ac.txt", np.column_stack([freq, -gain.real, -gain.imag, freq, 0 * freq, 0 * freq]))
@@ -137,9 +151,11 @@ def test_settle_time_refuses_unsettled_window():
 @pytest.mark.parametrize("order", [("settle_tau_10ns.txt", "settle_tau_20ns.txt"), ("settle_tau_20ns.txt", "settle_tau_10ns.txt")])
 def test_slowest_wake_in_both_orders(order):
     waves = [measure.read_columns(CASES / name, 2) for name in order]
-    times = [post_burst.settled(time, value, 0.0, 0.9, 0.015, 400e-9) for time, value in waves]
+    times = [measure.settle_time(time, value, 0.0, 0.9, 0.015, 400e-9) for time, value in waves]
     assert max(times) == pytest.approx(20e-9 * math.log(0.1 / 0.015), abs=0.5e-9)
-    assert post_burst.slowest({"a": times[0], "b": times[1]}) == pytest.approx(max(times))
+    name, value = post_burst.slowest({"a": times[0], "b": times[1]})
+    assert value == pytest.approx(max(times))
+    assert name == "ab"[times.index(max(times))]
 
 
 @pytest.mark.parametrize("name", ["missing.txt", "garbled.txt"])

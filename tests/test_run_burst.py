@@ -35,12 +35,75 @@ def test_deck_body_drops_kit_and_listed_cells(tmp_path):
     assert lines[-2:] == ["vdd vdd 0 1.8", ".end"]
 
 
-def test_ends_file_with_one_front_end_fails(tmp_path):
-    time = np.linspace(0, 1e-6, 11)
-    path = tmp_path / "ends.txt"
-    np.savetxt(path, np.column_stack([time, np.zeros(11), time, np.ones(11)]))
+def write_front_end(path, tau_outp, tau_outn, v1=None):
+    """Both outputs settling to 0.9 V from 0.1 V above, each with its own time constant, from 0 s."""
+    time = np.arange(0, 400e-9, 20e-12)
+    outp = 0.9 + 0.1 * np.exp(-time / tau_outp)
+    outn = 0.9 + 0.1 * np.exp(-time / tau_outn)
+    current = np.full(time.shape, 3.6e-3)
+    columns = [time, outp, time, outn, time, current]
+    if v1 is not None:
+        columns += [time, np.full(time.shape, v1)]
+    np.savetxt(path, np.column_stack(columns))
+    return post_burst.FrontEnd(path, with_v1=v1 is not None)
+
+
+@pytest.mark.parametrize("taus, slowest", [((10e-9, 20e-9), "outn"), ((20e-9, 10e-9), "outp")])
+def test_settling_names_the_slowest_output(tmp_path, taus, slowest):
+    front_end = write_front_end(tmp_path / "wake.txt", *taus)
+    times = post_burst.settling(front_end, 0.0, front_end.values(390e-9), 390e-9)
+    name, value = post_burst.slowest(times)
+    assert name == slowest
+    assert value == pytest.approx(20e-9 * np.log(0.1 / 0.015), abs=0.1e-9)
+    assert times["supply"] <= post_burst.CURRENT_WINDOW
+
+
+def test_settling_to_a_wrong_target_fails(tmp_path):
+    front_end = write_front_end(tmp_path / "wake.txt", 10e-9, 10e-9)
+    target = dict(front_end.values(390e-9), outn=0.95)
     with pytest.raises(measure.MeasureError):
-        post_burst.load(path, post_burst.ENDS)
+        post_burst.settling(front_end, 0.0, target, 390e-9)
+
+
+def test_live_reference_passes_and_dead_one_fails(tmp_path):
+    live = write_front_end(tmp_path / "live.txt", 10e-9, 10e-9, v1=0.88)
+    post_burst.check_reference(live, 390e-9)
+    dead = write_front_end(tmp_path / "dead.txt", 10e-9, 10e-9, v1=0.0)
+    with pytest.raises(measure.MeasureError, match="not live"):
+        post_burst.check_reference(dead, 390e-9)
+
+
+def test_front_end_file_without_v1_fails(tmp_path):
+    write_front_end(tmp_path / "code32.txt", 10e-9, 10e-9)
+    with pytest.raises(measure.MeasureError):
+        post_burst.FrontEnd(tmp_path / "code32.txt", with_v1=True)
+
+
+STORED = {"done_rise_ns": "1770", "done_before": "1", "done_sleep": "1", "code_before": "29",
+          "code_sleep": "29", "code_wake": "29"}
+
+
+def test_stored_code_held():
+    run_burst.check_stored_code(STORED)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"code_wake": "32"}, "code moved"),
+    ({"code_before": "32"}, "code moved"),
+    ({"done_sleep": "0"}, "DONE was low"),
+    ({"done_before": "0"}, "DONE was low"),
+    ({"done_rise_ns": "1850"}, "cycles after DONE"),
+])
+def test_stored_code_faults_fail(change, message):
+    with pytest.raises(measure.MeasureError, match=message):
+        run_burst.check_stored_code(dict(STORED, **change))
+
+
+def test_stored_code_missing_or_garbled_fails():
+    with pytest.raises(measure.MeasureError, match="printed no"):
+        run_burst.check_stored_code({key: value for key, value in STORED.items() if key != "code_sleep"})
+    with pytest.raises(measure.MeasureError, match="unparsed"):
+        run_burst.check_stored_code(dict(STORED, code_sleep="nan?"))
 
 
 def test_burst_fails_without_its_waveforms(tmp_path, monkeypatch):
