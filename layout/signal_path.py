@@ -46,6 +46,18 @@ STRIP = 0.26  # met1 over a source or drain, wide enough for a via
 RES_SPACE = 0.48  # between a res_high_po and its dummy
 HEAD = 2.08  # res_high_po poly beyond the body at each end
 
+# current limits at Tj 90 C from the hd library's technology LEF, mA a cut or mA per um of width
+LIMIT = {"mcon": 0.36, "via": 0.29, "via2": 0.48, "via3": 0.48, "met1": 2.8, "met2": 2.8, "met3": 6.8, "met4": 6.8}
+CUTS = {"mcon", "via", "via2", "via3"}
+
+# Gain-inverter current per um of NMOS finger width at ff_hot. The operating point of the three stages
+# (schematic) gives 0.147 in both stages.
+GAIN_DENSITY = 0.15
+
+# Each gain drain keeps about two thirds of its licons, centred, which takes the gate's fringe to them off
+# IN to V1. The p+ licons are 585 Ohm each in the kit's resistance extraction, so fewer cost bandwidth at ff_hot.
+DRAIN_LICONS = {"n": 4, "p": 11}
+
 
 @dataclasses.dataclass
 class Device:
@@ -143,7 +155,7 @@ def row_length(l, fingers):
     return gates * l + (gates + len(islands)) * SD + (len(islands) - 1) * BREAK
 
 
-def mos_row(cell, kind, x, y, w, l, fingers, bar="top", groups=None, partial=None):
+def mos_row(cell, kind, x, y, w, l, fingers, bar="top", groups=None, partial=None, confine=None, strip=STRIP):
     """A row of fingers with a shorted dummy at each end, lower left diffusion corner at (x, y).
 
     fingers is a count, or a list of counts for diffusion islands BREAK apart. groups names each active finger's
@@ -151,7 +163,9 @@ def mos_row(cell, kind, x, y, w, l, fingers, bar="top", groups=None, partial=Non
     met1 bar on the bar side. Each dummy gate is tied on li1 to the outer source or drain beside it, on the other
     side. Every source and drain has a met1 strip: strips 0 and -1 are the dummies' outer ones, and strips 1 and
     -2 must be joined to them. partial, (indices, y0, y1), keeps the met1 of those sources or drains to y0..y1
-    (li1 still runs their full length), which takes capacitance off an output.
+    (li1 still runs their full length), which takes capacitance off an output. confine, (y0, y1) around that
+    window, keeps their licon and li1 to y0..y1 as well, which takes the gate's fringe to the contacts off the
+    output. strip is the width of every met1 strip.
     """
     implant, vt = MOS[kind]
     islands = [fingers] if isinstance(fingers, int) else list(fingers)
@@ -190,11 +204,16 @@ def mos_row(cell, kind, x, y, w, l, fingers, bar="top", groups=None, partial=Non
     outer = {0, len(centers) - 1}
     short, low, high = partial or ((), y - 0.03, y + w + 0.03)
     for i, center in enumerate(centers):
-        cuts(cell, "licon", x + center - 0.085, y + 0.06, x + center + 0.085, y + w - 0.06, 0.17, 0.17)
-        put("li1", center - 0.085, -0.405 if i in outer else -0.02, center + 0.085, w + 0.02)
         y0, y1 = (low, high) if i in short else (y - 0.03, y + w + 0.03)
+        if confine and i in short:
+            low_cut, high_cut = confine[0] + 0.06, confine[1] - 0.06
+            cuts(cell, "licon", x + center - 0.085, low_cut, x + center + 0.085, high_cut, 0.17, 0.17)
+            rect(cell, "li1", x + center - 0.085, confine[0] - 0.02, x + center + 0.085, confine[1] + 0.02)
+        else:
+            cuts(cell, "licon", x + center - 0.085, y + 0.06, x + center + 0.085, y + w - 0.06, 0.17, 0.17)
+            put("li1", center - 0.085, -0.405 if i in outer else -0.02, center + 0.085, w + 0.02)
         cuts(cell, "mcon", x + center - 0.085, y0 + 0.06, x + center + 0.085, y1 - 0.06, 0.17, 0.19)
-        strips.append(rect(cell, "met1", x + center - STRIP / 2, y0, x + center + STRIP / 2, y1))
+        strips.append(rect(cell, "met1", x + center - strip / 2, y0, x + center + strip / 2, y1))
 
     # join each run of one group in a bar
     for left in actives:
@@ -319,62 +338,144 @@ def via1(cell, cx, cy):
     return rect(cell, "met2", cx - 0.16, cy - 0.16, cx + 0.16, cy + 0.16)
 
 
-def stage(library, name, ports, fingers, header, rf_w, rf_l):
+def finger(device):
+    """Finger width, length and count of a MOSFET instance."""
+    count = device.params.get("nf", 1)
+    width = snap(device.params["w"] / count)
+    if count != int(count) or count < 1 or abs(width * count - device.params["w"]) > GRID / 2:
+        raise ValueError(f"{device.model} w={device.params['w']} nf={count}: no whole fingers on the grid")
+    return width, device.params["l"], int(count)
+
+
+def upward(value, step=2 * GRID):
+    return math.ceil(value / step - 1e-6) * step
+
+
+def needed(current, layer):
+    """Cuts of layer, or um of its width, that carry current at the kit's limit."""
+    return max(1, math.ceil(current / LIMIT[layer] - 1e-6)) if layer in CUTS else upward(current / LIMIT[layer])
+
+
+def column(count, size, space, enclosure):
+    """Length of metal that holds a column of count cuts."""
+    return snap(count * size + (count - 1) * space + 2 * enclosure)
+
+
+def licon_column(count):
+    return column(count, 0.17, 0.17, 0.06)
+
+
+def around(center, length):
+    return snap(center - length / 2), snap(center + length / 2)
+
+
+def terminals(count, split=False):
+    """Sources and drains of a row of an even count of fingers, or with split of a row of [count, 0]."""
+    tail = [count + 2, count + 3] if split else [count + 2]
+    return [0] + list(range(1, count + 2, 2)) + tail, list(range(2, count + 2, 2))
+
+
+def small_row(cell, device, x, y, group, bar="top"):
+    width, length, count = finger(device)
+    return mos_row(cell, device.model, x, y, width, length, [count, 0], bar, [group] * count)
+
+
+def stage(library, name):
     """A feedback inverter stage: enable inverter, header, gain inverter, feedback resistor and clamp.
 
-    ports names the gate node, the output and the resistor's far end. The gain inverter's gate bars join on the
-    left, beside the resistor's near head; the output leaves on the right, above the far head.
+    Every size comes from cells/NAME.spice. The gain inverter's gate bars join on the left, beside the
+    resistor's near head; the output leaves on the right, above the far head.
     """
-    gate_net, out_net, far_net = ports
+    parts = devices(name)
+    n_w, n_l, count = finger(parts["xn"])
+    p_w, p_l, p_count = finger(parts["xp"])
+    head_w, head_l, head_count = finger(parts["xhead"])
+    rf_w, rf_l = parts["xrf"].params["w"], parts["xrf"].params["l"]
+    out_net, gate_net = parts["xn"].nodes[:2]
+    far_net = next(net for net in parts["xrf"].nodes[:2] if net != gate_net)
+    if p_count != count or count % 2 or head_count % 2:
+        raise ValueError(f"{name}: gain rows need one even finger count and the header an even count")
     cell = library.new_cell(name)
-    print(f"drawing {name}: {fingers} gain fingers, {header} header fingers, feedback {rf_w} x {rf_l} um")
+    print(f"drawing {name}: {count} gain fingers of {n_w}/{n_l} and {p_w}/{p_l} um, {head_count} header fingers "
+          f"of {head_w}/{head_l} um, feedback {rf_w} x {rf_l} um")
+
+    # size metal for the current at ff_hot
+    current = GAIN_DENSITY * n_w * count
+    drain = 2 * GAIN_DENSITY * n_w
+    width = max(STRIP, needed(drain, "met1"))
+    head_width = max(STRIP, needed(2 * current / head_count, "met1"))
+    if width > n_l + SD - 0.14 or head_width > head_l + SD - 0.14:
+        raise ValueError(f"{name}: met1 strips of {width} and {head_width} um do not fit between the gates")
+    window = max(column(needed(drain, "via"), 0.15, 0.17, 0.085), column(needed(drain, "mcon"), 0.17, 0.19, 0.06),
+                 column(needed(drain, "via2"), 0.2, 0.2, 0.085))
+    trunk = max(window, needed(current, "met3"))
+    rail_height = max(1.6, needed(current, "met1"))
+    inner_height = max(1.2, needed(current, "met1"))
+    print(f"{name}: {current:.2f} mA, {drain:.2f} mA a drain on {needed(drain, 'via')} via1, "
+          f"{needed(drain, 'mcon')} mcon and {needed(drain, 'via2')} via2 in {window} um, {width} um strips, "
+          f"{trunk} um met3 trunk, rails {rail_height} and {inner_height} um")
+
+    # Align the rows on the far head, or leave room left of them for the gate node's drop to the near head.
+    _, clamp_l, clamp_count = finger(parts["xoff"])
     length = rf_l + 2 * HEAD
-    right = snap(length - 0.55)
-    drains, sources = list(range(2, fingers + 1, 2)), [0] + list(range(1, fingers + 2, 2)) + [fingers + 2]
+    span = max(row_length(clamp_l, [clamp_count, 0]) + CLEAR + row_length(n_l, count), row_length(p_l, count))
+    right = snap(max(length - 0.55, span + 2.0))
+    sources, drains = terminals(count)
+    head_sources, head_drains = terminals(head_count)
+    clamp_sources, clamp_drains = terminals(clamp_count, split=True)
+    enable_sources, enable_drains = terminals(finger(parts["xen_n"])[2], split=True)
+    upper_sources, upper_drains = terminals(finger(parts["xen_p"])[2], split=True)
 
     # place NMOS rows over the VSS rail
-    clamp_x = right - row_length(0.15, [1, 0])
-    n_row = mos_row(cell, "nfet_01v8_lvt", clamp_x - CLEAR - row_length(0.15, fingers), 0, 2, 0.15, fingers,
-                    partial=(drains, 0.6, 1.4))
-    clamp = mos_row(cell, "nfet_01v8", clamp_x, 0, 1, 0.15, [1, 0], groups=["enb"])
-    column = right + 1.0
-    enable_n = mos_row(cell, "nfet_01v8", column, 0, 1, 0.15, [1, 0], groups=["EN"])
-    left = min(n_row.diff[0], right - row_length(0.35, fingers), right - row_length(0.18, header)) - 0.5
-    rail = tap(cell, "p", -1.0, -CLEAR - 1.6, enable_n.diff[2] + 0.5, -CLEAR)
+    clamp_x = right - row_length(clamp_l, [clamp_count, 0])
+    n_center = n_w / 2
+    n_contacts = max(window, min(n_w, licon_column(DRAIN_LICONS["n"])))
+    n_row = mos_row(cell, parts["xn"].model, clamp_x - CLEAR - row_length(n_l, count), 0, n_w, n_l, count,
+                    partial=(drains, *around(n_center, window)), confine=around(n_center, n_contacts), strip=width)
+    clamp = small_row(cell, parts["xoff"], clamp_x, 0, "enb")
+    column_x = right + 1.0
+    enable_n = small_row(cell, parts["xen_n"], column_x, 0, "EN")
+    left = min(n_row.diff[0], right - row_length(p_l, count), right - row_length(head_l, head_count)) - 0.5
+    rail = tap(cell, "p", min(-1.0, left), -CLEAR - rail_height, enable_n.diff[2] + 0.5, -CLEAR)
     extend(cell, n_row, sources, rail[3])
-    extend(cell, clamp, [0, 1, 3, 4], rail[3])
-    extend(cell, enable_n, [0, 1, 3, 4], rail[3])
+    extend(cell, clamp, clamp_sources, rail[3])
+    extend(cell, enable_n, enable_sources, rail[3])
 
     # place gain PMOS under the vddi rail
-    p_row = mos_row(cell, "pfet_01v8_lvt", right - row_length(0.35, fingers), 3.3, 6, 0.35, fingers,
-                    bar="bottom", partial=(drains, 5.9, 6.7))
-    vddi = tap(cell, "n", left, p_row.diff[3] + CLEAR, right + 0.3, p_row.diff[3] + CLEAR + 1.2)
+    p_y = max(n_w, clamp.diff[3]) + 1.3
+    p_center = p_y + p_w / 2
+    p_contacts = max(window, min(p_w, licon_column(DRAIN_LICONS["p"])))
+    p_row = mos_row(cell, parts["xp"].model, right - row_length(p_l, count), p_y, p_w, p_l, count, bar="bottom",
+                    partial=(drains, *around(p_center, window)), confine=around(p_center, p_contacts), strip=width)
+    vddi = tap(cell, "n", left, p_row.diff[3] + CLEAR, right + 0.3, p_row.diff[3] + CLEAR + inner_height)
     rect(cell, "nwell", left - 0.18, p_row.diff[1] - 0.18, right + 0.48, vddi[3] + 0.18)
     extend(cell, p_row, sources, vddi[1])
 
     # place header and enable PMOS under VDD
     top = vddi[3] + 1.65
-    head = mos_row(cell, "pfet_01v8", right - row_length(0.18, header), top, 10, 0.18, header, bar="bottom")
-    enable_p = mos_row(cell, "pfet_01v8", column, top, 2, 0.15, [1, 0], bar="bottom", groups=["EN"])
-    vdd = tap(cell, "n", left, top + 10 + CLEAR, enable_p.diff[2] + 0.5, top + 10 + CLEAR + 1.6)
+    head = mos_row(cell, parts["xhead"].model, right - row_length(head_l, head_count), top, head_w, head_l,
+                   head_count, bar="bottom", strip=head_width)
+    enable_p = small_row(cell, parts["xen_p"], column_x, top, "EN", bar="bottom")
+    ceiling = max(head.diff[3], enable_p.diff[3])
+    vdd = tap(cell, "n", left, ceiling + CLEAR, enable_p.diff[2] + 0.5, ceiling + CLEAR + rail_height)
     rect(cell, "nwell", left - 0.18, top - 0.18, enable_p.diff[2] + 0.68, vdd[3] + 0.18)
-    extend(cell, head, [0] + list(range(1, header + 2, 2)) + [header + 2], vdd[1])
-    extend(cell, enable_p, [0, 1, 3, 4], vdd[1])
+    extend(cell, head, head_sources, vdd[1])
+    extend(cell, enable_p, upper_sources, vdd[1])
 
     # drop header drains to vddi
-    head_drains = list(range(2, header + 1, 2))
-    plate = bus(cell, head, head_drains, top + 0.4, top + 3.4)
+    plate = bus(cell, head, head_drains, top + 0.4, top + min(3.4, head_w - 0.4))
     rect(cell, "met2", plate[0], vddi[1], plate[2], plate[3])
     cuts(cell, "via", plate[0] + 0.085, vddi[1] + 0.085, plate[2] - 0.085, vddi[3] - 0.085, 0.15, 0.17)
+    if len(places(plate[1] + 0.085, plate[3] - 0.085, 0.15, 0.17)) < needed(2 * current / head_count, "via"):
+        raise ValueError(f"{name}: too few via1 on each header drain")
 
     # join output drains on met3
-    # Size the met3 trunk for about 1.5 mA/um at 0.17 mA a finger; wider only adds output capacitance.
-    trunk = snap(max(0.8, fingers * 0.12))
-    low = bus(cell, n_row, drains, 1.0 - trunk / 2, 1.0 + trunk / 2, top="met3")
-    high = bus(cell, p_row, drains, 6.3 - trunk / 2, 6.3 + trunk / 2, top="met3")
-    bus(cell, clamp, [2], 0.1, 0.9, top="met3")
-    joiner = rect(cell, "met3", right - 0.65, 0.1, right - 0.65 + trunk, high[3])
-    rect(cell, "met3", low[2] - 0.1, 0.1, joiner[2], low[3])
+    low = bus(cell, n_row, drains, n_center - trunk / 2, n_center + trunk / 2, top="met3")
+    high = bus(cell, p_row, drains, p_center - trunk / 2, p_center + trunk / 2, top="met3")
+    off = bus(cell, clamp, clamp_drains, 0.1, clamp.diff[3] - 0.1, top="met3")
+    foot = min(off[1], low[1])
+    joiner = rect(cell, "met3", right - 0.65, foot, right - 0.65 + trunk, high[3])
+    rect(cell, "met3", low[2] - 0.1, foot, joiner[2], max(off[3], low[3]))
     rect(cell, "met3", high[2] - 0.1, high[1], joiner[2], high[3])
     label(cell, out_net, "met3", (joiner[0] + joiner[2]) / 2, (p_row.diff[1] + high[1]) / 2)
 
@@ -410,10 +511,10 @@ def stage(library, name, ports, fingers, header, rf_w, rf_l):
     en_bar, en_top = enable_n.gate, enable_p.gate
     rect(cell, "met1", en_bar[0], en_bar[1], en_bar[2], en_top[3])
     label(cell, "EN", "met1", (en_bar[0] + en_bar[2]) / 2, (en_bar[3] + en_top[1]) / 2)
-    bus(cell, enable_n, [2], 0.1, 0.9)
-    bus(cell, enable_p, [2], top + 0.2, top + 1.8)
-    strip = enable_n.strips[2]
-    enb = rect(cell, "met2", strip[0] - 0.17, 0.1, strip[2] + 0.17, top + 1.8)
+    bus(cell, enable_n, enable_drains, 0.1, enable_n.diff[3] - 0.1)
+    upper_bus = bus(cell, enable_p, upper_drains, top + 0.2, enable_p.diff[3] - 0.2)
+    strip = enable_n.strips[enable_drains[0]]
+    enb = rect(cell, "met2", strip[0] - 0.17, 0.1, strip[2] + 0.17, upper_bus[3])
     cg = clamp.gate
     rect(cell, "met1", cg[0], cg[1], right + 0.51, cg[3])
     via1(cell, right + 0.35, (cg[1] + cg[3]) / 2)
@@ -752,14 +853,10 @@ def main():
     args.out.mkdir(parents=True, exist_ok=True)
 
     # draw stages and CTLE
-    stages = {
-        "first_stage": (("IN", "V1", "RF1"), 12, 24, 0.69, 19),
-        "final_stage": (("OUTP", "OUTN", "RF2"), 8, 16, 1.41, 7.2),
-    }
     written = {}
-    for name, values in stages.items():
+    for name in ("first_stage", "final_stage"):
         library = gdstk.Library()
-        stage(library, name, *values)
+        stage(library, name)
         written[name] = args.out / f"{name}.gds"
         library.write_gds(written[name])
     library = gdstk.Library()
