@@ -404,14 +404,14 @@ def stage(library, name):
     drain = 2 * GAIN_DENSITY * n_w
     width = max(STRIP, needed(drain, "met1"))
     head_width = max(STRIP, needed(2 * current / head_count, "met1"))
-    if width > n_l + SD - 0.14 or head_width > head_l + SD - 0.14:
+    if width > min(n_l, p_l) + SD - 0.14 or head_width > head_l + SD - 0.14:
         raise ValueError(f"{name}: met1 strips of {width} and {head_width} um do not fit between the gates")
     window = max(column(needed(drain, "via"), 0.15, 0.17, 0.085), column(needed(drain, "mcon"), 0.17, 0.19, 0.06),
                  column(needed(drain, "via2"), 0.2, 0.2, 0.085))
     trunk = max(window, needed(current, "met3"))
     rail_height = max(1.6, needed(current, "met1"))
     inner_height = max(1.2, needed(current, "met1"))
-    print(f"{name}: {current:.2f} mA, {drain:.2f} mA a drain on {needed(drain, 'via')} via1, "
+    print(f"{name}: {current:.2f} mA at ff_hot, {drain:.2f} mA a drain on {needed(drain, 'via')} via1, "
           f"{needed(drain, 'mcon')} mcon and {needed(drain, 'via2')} via2 in {window} um, {width} um strips, "
           f"{trunk} um met3 trunk, rails {rail_height} and {inner_height} um")
 
