@@ -5,6 +5,7 @@ import argparse
 import dataclasses
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -70,7 +71,9 @@ def devices(name):
     """The instances of subcircuit name in cells/NAME.spice, by instance name, with numeric parameters."""
     path = ROOT / "cells" / f"{name}.spice"
     found, inside = {}, False
-    for line in path.read_text().splitlines():
+    # join continuation lines to the line they continue
+    text = re.sub(r"\n\s*\+", " ", path.read_text())
+    for line in text.splitlines():
         words = line.split("*", 1)[0].split()
         if not words:
             continue
