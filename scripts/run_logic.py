@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Logic bench: the offset search testbench and reset test in Icarus."""
+"""Logic bench: the offset search testbench on the RTL and on the synthesised cells, and the reset test, in Icarus."""
 
 import os
 import pathlib
@@ -9,8 +9,16 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
-# testbench module and the figure that it prints
-BENCHES = [("offset_search_tb", "failures"), ("offset_search_reset_tb", "reset_unknowns")]
+FLOW = ROOT / "flow" / "run.sh"
+NETLIST = pathlib.Path("results/sky130hd/offset_search/base/1_2_yosys.v")
+KIT_MODELS = pathlib.Path("sky130A/libs.ref/sky130_fd_sc_hd/verilog")
+# Each flop and latch of the kit's models switches 1 ns after its clock or reset edge, near the slow
+# corner's clock-to-Q, while the gates switch at once.
+CLOCK_TO_Q = "#1"
+# testbench module, the view that it runs on, and the figure that it prints
+RUNS = [("offset_search_tb", "rtl", "failures"), ("offset_search_tb", "cells", "failures"),
+        ("offset_search_reset_tb", "rtl", "reset_unknowns")]
+VIEWS = {"rtl": "the RTL", "cells": "the synthesised kit cells with clock-to-Q delays"}
 
 
 class BenchError(Exception):
@@ -22,6 +30,17 @@ def design_sources():
     if not sources:
         raise BenchError(f"no design sources in {RTL}")
     return sources
+
+
+def kit_models():
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise BenchError("PDK_ROOT is not set, so the kit's cell models cannot be found")
+    models = [pathlib.Path(pdk) / KIT_MODELS / name for name in ("primitives.v", "sky130_fd_sc_hd.v")]
+    for path in models:
+        if not path.is_file():
+            raise BenchError(f"{path}: no such file")
+    return models
 
 
 def parse_figure(text, name, top):
@@ -38,13 +57,49 @@ def parse_figure(text, name, top):
     return int(match.group(1))
 
 
-def compile_bench(top, folder):
-    program = folder / f"{top}.vvp"
+def total_figures(results):
+    """Each figure summed over the runs that print it, from (figure, count) pairs."""
+    totals = {}
+    for name, count in results:
+        totals[name] = totals.get(name, 0) + count
+    missing = [name for _, _, name in RUNS if name not in totals]
+    if missing:
+        raise BenchError(f"no run gave {', '.join(sorted(set(missing)))}")
+    return totals
+
+
+def synthesise(folder):
+    """The search logic as kit cells, synthesised by the flow from the RTL of this tree."""
+    out = folder / "synth"
+    log_path = folder / "synth.log"
+    print(f"run_logic: synthesising into {out}", file=sys.stderr, flush=True)
+    with open(log_path, "w") as log:
+        try:
+            code = subprocess.run(["bash", str(FLOW), str(out), "synth"], cwd=ROOT, stdout=log,
+                                  stderr=subprocess.STDOUT).returncode
+        except FileNotFoundError as error:
+            raise BenchError(f"bash is missing ({error})") from error
+    netlist = out / NETLIST
+    if code != 0 or not netlist.is_file():
+        raise BenchError(f"synthesis failed with exit code {code}; see {log_path}")
+    return netlist
+
+
+def compile_bench(top, view, folder, netlist=None):
+    program = folder / f"{top}.{view}.vvp"
     program.unlink(missing_ok=True)
-    sources = [RTL / f"{top}.sv", *design_sources()]
-    command = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(program),
-               *(str(path.relative_to(ROOT)) for path in sources)]
-    print(f"run_logic: compiling {top}", file=sys.stderr, flush=True)
+    command = ["iverilog", "-g2012", "-Wall", "-s", top, "-o", str(program)]
+    if view == "rtl":
+        sources = [RTL / f"{top}.sv", *design_sources()]
+    elif view == "cells":
+        if netlist is None:
+            raise BenchError(f"no netlist for the {view} run of {top}")
+        command += ["-DFUNCTIONAL", f"-DUNIT_DELAY={CLOCK_TO_Q}"]
+        sources = [RTL / f"{top}.sv", netlist, *kit_models()]
+    else:
+        raise BenchError(f"unknown view '{view}'")
+    command += [str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path) for path in sources]
+    print(f"run_logic: compiling {top} on {VIEWS[view]}", file=sys.stderr, flush=True)
     try:
         result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     except FileNotFoundError as error:
@@ -52,16 +107,16 @@ def compile_bench(top, folder):
 
     # keep the compiler's messages beside the run
     messages = result.stdout + result.stderr
-    (folder / f"{top}.compile.log").write_text(" ".join(command) + "\n" + messages)
+    (folder / f"{top}.{view}.compile.log").write_text(" ".join(command) + "\n" + messages)
     sys.stderr.write(messages)
     if result.returncode != 0 or not program.is_file():
-        raise BenchError(f"iverilog failed on {top} with exit code {result.returncode}")
+        raise BenchError(f"iverilog failed on {top} ({view}) with exit code {result.returncode}")
     return program
 
 
-def run_bench(top, program, folder):
-    log_path = folder / f"{top}.log"
-    print(f"run_logic: running {top}", file=sys.stderr, flush=True)
+def run_bench(top, view, program, folder):
+    log_path = folder / f"{top}.{view}.log"
+    print(f"run_logic: running {top} on {VIEWS[view]}", file=sys.stderr, flush=True)
     try:
         process = subprocess.Popen(["vvp", "-n", program.name], cwd=folder, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True)
@@ -76,18 +131,22 @@ def run_bench(top, program, folder):
             sys.stderr.flush()
     code = process.wait()
     if code != 0:
-        raise BenchError(f"vvp exited with code {code} on {top}; see {log_path}")
+        raise BenchError(f"vvp exited with code {code} on {top} ({view}); see {log_path}")
     return log_path.read_text()
 
 
 def main():
-    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench")
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    figures = {}
+    results = []
     try:
-        for top, name in BENCHES:
-            program = compile_bench(top, folder)
-            figures[name] = parse_figure(run_bench(top, program, folder), name, top)
+        netlist = synthesise(folder) if any(view == "cells" for _, view, _ in RUNS) else None
+        for top, view, name in RUNS:
+            program = compile_bench(top, view, folder, netlist)
+            count = parse_figure(run_bench(top, view, program, folder), name, top)
+            print(f"run_logic: {top} on {VIEWS[view]}: {name} = {count}", file=sys.stderr, flush=True)
+            results.append((name, count))
+        figures = total_figures(results)
     except BenchError as error:
         print(f"run_logic: error: {error}", file=sys.stderr)
         return 1

@@ -10,10 +10,10 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import run_logic  # noqa: E402
 
 GOOD = """offset_search_tb: 2 kOhm, 1 uA per LSB, front end settles in 100 ns
-  spread_01: code 1 for a trim of 1.70, clipped 0, DONE on cycle 37
-  FAIL spread_02: code 7 is more than one LSB from the trim 9.30
-offset_search_tb: 239 checks
-failure: spread_02: code 7 is more than one LSB from the trim 9.30
+  spread_01: code 1 for a trim of 1.70, clipped 0, CAL on edge 3, DONE on edge 41
+  FAIL spread_02: code 8 for a trim of 9.30, expected 9
+offset_search_tb: 5957 checks
+failure: spread_02: code 8 for a trim of 9.30, expected 9
 failures = 1
 offset_search_tb finished
 rtl/offset_search_tb.sv:333: $finish called at 147640000 (1ps)
@@ -50,5 +50,40 @@ def test_repeated_figure_fails():
 
 
 def test_every_testbench_is_in_rtl():
-    for top, _ in run_logic.BENCHES:
+    for top, view, _ in run_logic.RUNS:
         assert (run_logic.RTL / f"{top}.sv").is_file()
+        assert view in run_logic.VIEWS
+
+
+def test_testbench_runs_on_both_views():
+    views = {view for top, view, _ in run_logic.RUNS if top == "offset_search_tb"}
+    assert views == {"rtl", "cells"}
+
+
+def test_figures_add_over_views():
+    totals = run_logic.total_figures([("failures", 2), ("reset_unknowns", 0), ("failures", 5)])
+    assert totals == {"failures": 7, "reset_unknowns": 0}
+
+
+def test_missing_figure_fails_the_total():
+    with pytest.raises(run_logic.BenchError, match="reset_unknowns"):
+        run_logic.total_figures([("failures", 0), ("failures", 0)])
+
+
+def test_cells_view_without_netlist_fails(tmp_path):
+    with pytest.raises(run_logic.BenchError, match="no netlist"):
+        run_logic.compile_bench("offset_search_tb", "cells", tmp_path)
+
+
+def test_unknown_view_fails(tmp_path):
+    with pytest.raises(run_logic.BenchError, match="unknown view"):
+        run_logic.compile_bench("offset_search_tb", "spice", tmp_path)
+
+
+def test_missing_kit_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(run_logic.BenchError, match="PDK_ROOT"):
+        run_logic.kit_models()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(run_logic.BenchError, match="no such file"):
+        run_logic.kit_models()
