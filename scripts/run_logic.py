@@ -57,17 +57,6 @@ def parse_figure(text, name, top):
     return int(match.group(1))
 
 
-def total_figures(results):
-    """Each figure summed over the runs that print it, from (figure, count) pairs."""
-    totals = {}
-    for name, count in results:
-        totals[name] = totals.get(name, 0) + count
-    missing = [name for _, _, name in RUNS if name not in totals]
-    if missing:
-        raise BenchError(f"no run gave {', '.join(sorted(set(missing)))}")
-    return totals
-
-
 def synthesise(folder):
     """The search logic as kit cells, synthesised by the flow from the RTL of this tree."""
     out = folder / "synth"
@@ -138,21 +127,21 @@ def run_bench(top, view, program, folder):
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic_bench").resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    results = []
+    figures = []
     try:
         netlist = synthesise(folder) if any(view == "cells" for _, view, _ in RUNS) else None
         for top, view, name in RUNS:
             program = compile_bench(top, view, folder, netlist)
             count = parse_figure(run_bench(top, view, program, folder), name, top)
-            print(f"run_logic: {top} on {VIEWS[view]}: {name} = {count}", file=sys.stderr, flush=True)
-            results.append((name, count))
-        figures = total_figures(results)
+            print(f"run_logic: {top} on {VIEWS[view]} gives {name} {count}", file=sys.stderr, flush=True)
+            figures.append((name, count))
     except BenchError as error:
         print(f"run_logic: error: {error}", file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print(f"{name} = {value}")
+    # one line for each run, each judged on its own
+    for name, count in figures:
+        print(f"{name} = {count}")
     return 0
 
 

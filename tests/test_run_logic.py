@@ -60,16 +60,6 @@ def test_testbench_runs_on_both_views():
     assert views == {"rtl", "cells"}
 
 
-def test_figures_add_over_views():
-    totals = run_logic.total_figures([("failures", 2), ("reset_unknowns", 0), ("failures", 5)])
-    assert totals == {"failures": 7, "reset_unknowns": 0}
-
-
-def test_missing_figure_fails_the_total():
-    with pytest.raises(run_logic.BenchError, match="reset_unknowns"):
-        run_logic.total_figures([("failures", 0), ("failures", 0)])
-
-
 def test_cells_view_without_netlist_fails(tmp_path):
     with pytest.raises(run_logic.BenchError, match="no netlist"):
         run_logic.compile_bench("offset_search_tb", "cells", tmp_path)
