@@ -77,3 +77,12 @@ def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(run_logic.BenchError, match="no such file"):
         run_logic.kit_models()
+
+
+@pytest.mark.parametrize("script", ["exit 3\n", "mkdir -p \"$1\"\n"])
+def test_synthesis_without_netlist_fails(monkeypatch, tmp_path, script):
+    flow = tmp_path / "run.sh"
+    flow.write_text(script)
+    monkeypatch.setattr(run_logic, "FLOW", flow)
+    with pytest.raises(run_logic.BenchError, match="synthesis failed"):
+        run_logic.synthesise(tmp_path)
