@@ -31,8 +31,9 @@ module offset_search (
     logic       gated_clk;
 
     // synchronise EN
-    // Both stages clear in reset, so the search cannot move before the second edge after rst_n
-    // rises. A release of rst_n close to an edge therefore needs no reset synchroniser.
+    // Both stages clear in reset, and the search clock stays gated until EN has passed them.
+    // A release of rst_n close to an edge can then upset only the first stage, so rst_n needs
+    // no reset synchroniser of its own.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             en_meta <= 1'b0;
