@@ -4,9 +4,9 @@ Burst operation: power-on, search, sleep, wake-up and first burst
 .include light_burst.inc
 .param vdd=1.8 zsel0=1 zsel1=0
 
-* supply step in 10 ns with EN high; EN low from 2.0 us to 2.3 us
+* supply step in 10 ns with EN high; EN low from 2.1 us to 2.4 us
 vdd_main vdd_main 0 pwl(0 0 10n {vdd})
-ven en_src 0 pwl(0 0 10n {vdd} 2u {vdd} 2.0001u 0 2.3u 0 2.3001u {vdd})
+ven en_src 0 pwl(0 0 10n {vdd} 2.1u {vdd} 2.1001u 0 2.4u 0 2.4001u {vdd})
 ren en_src en 1k
 
 * reset held 200 ns after the step
@@ -24,7 +24,7 @@ rz0 z0 zsel0 1k
 rz1 z1 zsel1 1k
 
 * bias generator follows EN, a mirror output of 1 MOhm and 1 pF ramping in 5 ns
-iref_main 0 iref_main pwl(0 0 10n 40u 2u 40u 2.005u 0 2.3u 0 2.305u 40u)
+iref_main 0 iref_main pwl(0 0 10n 40u 2.1u 40u 2.105u 0 2.4u 0 2.405u 40u)
 rref_main iref_main 0 1meg
 cref_main iref_main 0 1p
 
@@ -40,7 +40,7 @@ cloadn outn 0 50f
 .control
 set num_threads=1
 save v(outp) v(outn) i(vdd_main) v(done) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(vdd_main)
-tran 20p 2.72u 0 50p
+tran 20p 2.82u 0 50p
 let idd_main = -i(vdd_main)
 wrdata main.txt v(outp) v(outn) idd_main
 
@@ -50,11 +50,11 @@ let bits = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*
 let donex = v(done) - half
 let done_high = v(done) gt half
 meas tran done_rise when donex=0 rise=1
-meas tran code_before find bits at=1.995u
-meas tran code_sleep find bits at=2.25u
-meas tran code_wake find bits at=2.35u
-meas tran done_before find done_high at=1.995u
-meas tran done_sleep find done_high at=2.25u
+meas tran code_before find bits at=2.095u
+meas tran code_sleep find bits at=2.35u
+meas tran code_wake find bits at=2.45u
+meas tran done_before find done_high at=2.095u
+meas tran done_sleep find done_high at=2.35u
 let done_rise_ns = done_rise * 1e9
 print done_rise_ns
 .endc

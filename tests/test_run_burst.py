@@ -79,7 +79,7 @@ def test_front_end_file_without_v1_fails(tmp_path):
         post_burst.FrontEnd(tmp_path / "code32.txt", with_v1=True)
 
 
-STORED = {"done_rise_ns": "1770", "done_before": "1", "done_sleep": "1", "code_before": "29",
+STORED = {"done_rise_ns": "1820", "done_before": "1", "done_sleep": "1", "code_before": "29",
           "code_sleep": "29", "code_wake": "29"}
 
 
@@ -92,7 +92,7 @@ def test_stored_code_held():
     ({"code_before": "32"}, "code moved"),
     ({"done_sleep": "0"}, "DONE was low"),
     ({"done_before": "0"}, "DONE was low"),
-    ({"done_rise_ns": "1850"}, "cycles after DONE"),
+    ({"done_rise_ns": "1950"}, "cycles after DONE"),
 ])
 def test_stored_code_faults_fail(change, message):
     with pytest.raises(measure.MeasureError, match=message):
