@@ -3,7 +3,7 @@ Burst operation: power-on, search, sleep, wake-up and first burst
 .include ../cells/armwake.spice
 .include search_logic.inc
 .include light_burst.inc
-.param vdd=1.8 zsel0=1 zsel1=0
+.param vdd=1.8
 
 * supply ramp in 200 ns with EN high; EN low from 1.9 us to 2.2 us
 vdd_main vdd_main 0 pwl(0 0 200n {vdd})
@@ -18,11 +18,8 @@ rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 rclk clk_src clk 50
 
-* zero setting
-vz0 z0 0 {vdd*zsel0}
-vz1 z1 0 {vdd*zsel1}
-rz0 z0 zsel0 1k
-rz1 z1 zsel1 1k
+* peaking setting
+.include peak_setting.inc
 
 * bias generator follows EN, a mirror output of 1 MOhm and 1 pF ramping in 5 ns
 iref_main 0 iref_main pwl(0 0 200n 40u 1.9u 40u 1.905u 0 2.2u 0 2.205u 40u)
@@ -33,7 +30,7 @@ cref_main iref_main 0 1p
 xlight in light_burst
 cpd in 0 250f
 cpad in 0 100f
-xdut in outp outn en iref_main clk cal cmp code0 code1 code2 code3 code4 code5 zsel0 zsel1 vdd_main 0 armwake
+xdut in outp outn en iref_main clk cal cmp code0 code1 code2 code3 code4 code5 peak0 peak1 peak2 vdd_main 0 armwake
 xlogic clk rst_n en cmp code0 code1 code2 code3 code4 code5 cal done clipped search_logic
 cloadp outp 0 50f
 cloadn outn 0 50f

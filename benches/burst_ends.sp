@@ -1,7 +1,7 @@
 Wake-up at the end codes, dark
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
-.param vdd=1.8 zsel0=1 zsel1=0
+.param vdd=1.8
 
 * These copies show the DAC restart where its source and sink halves no longer cancel. They sleep for
 * the same 300 ns as the searched front end, on a shorter timeline, because they need no search.
@@ -16,11 +16,10 @@ ren en_src en 1k
 vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 rclk clk_src clk 50
 
-* zero setting, end codes and idle comparator
-vz0 z0 0 {vdd*zsel0}
-vz1 z1 0 {vdd*zsel1}
-rz0 z0 zsel0 1k
-rz1 z1 zsel1 1k
+* peaking setting
+.include peak_setting.inc
+
+* end codes and idle comparator
 vhigh high_src 0 pwl(0 0 200n {vdd})
 rhigh high_src high 1k
 rlow low 0 1k
@@ -37,13 +36,13 @@ cref_code63 iref_code63 0 1p
 * front ends holding codes 0 and 63
 cpd0 in0 0 250f
 cpad0 in0 0 100f
-xcode0 in0 outp0 outn0 en iref_code0 clk cal_idle cmp0 low low low low low low zsel0 zsel1 vdd_code0 0 armwake
+xcode0 in0 outp0 outn0 en iref_code0 clk cal_idle cmp0 low low low low low low peak0 peak1 peak2 vdd_code0 0 armwake
 cloadp0 outp0 0 50f
 cloadn0 outn0 0 50f
 
 cpd63 in63 0 250f
 cpad63 in63 0 100f
-xcode63 in63 outp63 outn63 en iref_code63 clk cal_idle cmp63 high high high high high high zsel0 zsel1 vdd_code63 0 armwake
+xcode63 in63 outp63 outn63 en iref_code63 clk cal_idle cmp63 high high high high high high peak0 peak1 peak2 vdd_code63 0 armwake
 cloadp63 outp63 0 50f
 cloadn63 outn63 0 50f
 

@@ -2,7 +2,7 @@ Offset calibration with the search logic
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
 .include search_logic.inc
-.param vdd=1.8 zsel0=1 zsel1=0
+.param vdd=1.8
 
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
@@ -20,14 +20,13 @@ rrst rst_src rst_n 1k
 vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 rclk clk_src clk 50
 
-* bias generator and zero setting
+* bias generator
 iref 0 iref 40u
-vz0 z0 0 {vdd*zsel0}
-vz1 z1 0 {vdd*zsel1}
-rz0 z0 zsel0 1k
-rz1 z1 zsel1 1k
 
-xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 zsel0 zsel1 vdd 0 armwake
+* peaking setting
+.include peak_setting.inc
+
+xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 peak0 peak1 peak2 vdd 0 armwake
 xlogic clk rst_n en cmp code0 code1 code2 code3 code4 code5 cal done clipped search_logic
 
 * next stage

@@ -4,18 +4,14 @@ CTLE boost in the receive chain
 .include ../cells/ctle.spice
 .include ../cells/final_stage.spice
 .param vdd=1.8
-.param zsel0=1 zsel1=0
 
 * supplies, CTLE on its own source
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 ven en 0 {vdd}
 
-* zero select
-vzsel0 zsel0_drv 0 {zsel0*vdd}
-rzsel0 zsel0_drv zsel0 1k
-vzsel1 zsel1_drv 0 {zsel1*vdd}
-rzsel1 zsel1_drv zsel1 1k
+* peaking setting
+.include peak_setting.inc
 
 * photodiode and pad
 iin 0 in dc 0 ac 1
@@ -23,7 +19,7 @@ cpd in 0 250f
 cpad in 0 100f
 
 xfirst in v1 v1 en vdd 0 first_stage
-xctle v1 outp zsel0 zsel1 en vddc 0 ctle
+xctle v1 outp peak0 peak1 peak2 en vddc 0 ctle
 xfinal outp outn outn en vdd 0 final_stage
 
 * next stage

@@ -2,7 +2,7 @@ Eye opening at 1.25 Gb/s
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
 .include light_eye.inc
-.param vdd=1.8 code=32 zsel0=1 zsel1=0
+.param vdd=1.8 code=32
 
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
@@ -14,9 +14,10 @@ cpd in 0 250f
 cpad in 0 100f
 
 .include stored_code.inc
+.include peak_setting.inc
 .include bias_idle.inc
 
-xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 zsel0 zsel1 vdd 0 armwake
+xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 peak0 peak1 peak2 vdd 0 armwake
 
 * next stage
 cloadp outp 0 50f

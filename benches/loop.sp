@@ -5,7 +5,7 @@ Loop gain of the first and final stages
 .include ../cells/final_stage.spice
 .include ../cells/offset_dac.spice
 .include ../cells/comparator.spice
-.param vdd=1.8 code=32 zsel0=1 zsel1=0
+.param vdd=1.8 code=32
 
 * Each loop is broken by Tian's method at the far end of its feedback resistor, the port that armwake
 * joins to the stage output, so the bench names no device inside a drawn cell.
@@ -19,11 +19,12 @@ cpd in 0 250f
 cpad in 0 100f
 
 .include stored_code.inc
+.include peak_setting.inc
 .include bias_idle.inc
 
 * the blocks as wired in armwake, each loop opened at its probe
 xfirst in v1 rf1 en vdd 0 first_stage
-xctle v1 outp zsel0 zsel1 en vdd 0 ctle
+xctle v1 outp peak0 peak1 peak2 en vdd 0 ctle
 xfinal outp outn rf2 en vdd 0 final_stage
 xdac in iref code0 code1 code2 code3 code4 code5 en vdd 0 offset_dac
 xcmp outp outn clk cal en cmp vdd 0 comparator

@@ -5,7 +5,7 @@ CTLE and final stage driven at V1, for the model
 .include ../cells/final_stage.spice
 .include ../cells/offset_dac.spice
 .include ../cells/comparator.spice
-.param vdd=1.8 code=32 zsel0=1 zsel1=0
+.param vdd=1.8 code=32
 
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
@@ -17,11 +17,12 @@ cpd in 0 250f
 cpad in 0 100f
 
 .include stored_code.inc
+.include peak_setting.inc
 .include bias_idle.inc
 
 * front end, wired as the top cell but for the drive at V1
 xfirst in v1_first v1_first en vdd 0 first_stage
-xctle v1 outp zsel0 zsel1 en vdd 0 ctle
+xctle v1 outp peak0 peak1 peak2 en vdd 0 ctle
 xfinal outp outn outn en vdd 0 final_stage
 xdac in iref code0 code1 code2 code3 code4 code5 en vdd 0 offset_dac
 xcmp outp outn clk cal en cmp vdd 0 comparator

@@ -1,7 +1,7 @@
 Input-referred noise spectrum, for the model
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
-.param vdd=1.8 code=32 zsel0=1 zsel1=0
+.param vdd=1.8 code=32
 
 * KLU gives wrong noise, so the sparse solver is used.
 .option sparse
@@ -16,9 +16,10 @@ cpd in 0 250f
 cpad in 0 100f
 
 .include stored_code.inc
+.include peak_setting.inc
 .include bias_idle.inc
 
-xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 zsel0 zsel1 vdd 0 armwake
+xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 peak0 peak1 peak2 vdd 0 armwake
 
 * next stage
 cloadp outp 0 50f

@@ -3,7 +3,7 @@ Active and power-down supply current
 .include ../cells/armwake.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/build/logic/search_logic_cells.spice
-.param vdd=1.8 zsel0=1 zsel1=0
+.param vdd=1.8
 
 vdd vdd 0 {vdd}
 
@@ -27,13 +27,10 @@ iref 0 iref pwl(0 40u 150n 40u 155n 0)
 rref iref 0 1meg
 cref iref 0 1p
 
-* zero setting
-vz0 z0 0 {vdd*zsel0}
-vz1 z1 0 {vdd*zsel1}
-rz0 z0 zsel0 1k
-rz1 z1 zsel1 1k
+* peaking setting
+.include peak_setting.inc
 
-xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 zsel0 zsel1 vdd 0 armwake
+xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 peak0 peak1 peak2 vdd 0 armwake
 
 * search logic in kit cells, on the measured supply
 xlogic clk rst_n en cmp code0 code1 code2 code3 code4 code5 cal done clipped vdd 0 search_logic_cells

@@ -3,17 +3,14 @@ Bandwidth of the three-stage signal path
 .include ../cells/first_stage.spice
 .include ../cells/ctle.spice
 .include ../cells/final_stage.spice
-.param vdd=1.8 zsel0=1 zsel1=0
+.param vdd=1.8
 
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
 
-* zero setting
-vz0 z0 0 {vdd*zsel0}
-vz1 z1 0 {vdd*zsel1}
-rz0 z0 zsel0 1k
-rz1 z1 zsel1 1k
+* peaking setting
+.include peak_setting.inc
 
 * photodiode, pad and the offset DAC's input (11.5 fF at code 32, tt)
 iin 0 in dc 0 ac 1
@@ -23,7 +20,7 @@ cdac in 0 12f
 
 * the stages as wired in armwake, with the same wire loads between cells
 xfirst in v1 v1 en vdd 0 first_stage
-xctle v1 outp zsel0 zsel1 en vdd 0 ctle
+xctle v1 outp peak0 peak1 peak2 en vdd 0 ctle
 xfinal outp outn outn en vdd 0 final_stage
 cw_v1 v1 0 3f
 

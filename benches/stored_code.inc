@@ -1,5 +1,5 @@
-* Stored code and zero setting, driven through 1 kOhm
-* Needs the parameters vdd, code, zsel0 and zsel1.
+* Stored code, driven through 1 kOhm
+* Needs the parameters vdd and code.
 
 vc0 c0 0 {vdd*(floor(code/1)-2*floor(code/2))}
 vc1 c1 0 {vdd*(floor(code/2)-2*floor(code/4))}
@@ -13,7 +13,3 @@ rc2 c2 code2 1k
 rc3 c3 code3 1k
 rc4 c4 code4 1k
 rc5 c5 code5 1k
-vz0 z0 0 {vdd*zsel0}
-vz1 z1 0 {vdd*zsel1}
-rz0 z0 zsel0 1k
-rz1 z1 zsel1 1k

@@ -1,10 +1,10 @@
 * Armwake front end
 
-.subckt armwake IN OUTP OUTN EN IREF CLK CAL CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 ZSEL0 ZSEL1 VDD VSS
+.subckt armwake IN OUTP OUTN EN IREF CLK CAL CMP CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 PEAK0 PEAK1 PEAK2 VDD VSS
 
 * signal path
 xfirst IN V1 V1 EN VDD VSS first_stage
-xctle V1 OUTP ZSEL0 ZSEL1 EN VDD VSS ctle
+xctle V1 OUTP PEAK0 PEAK1 PEAK2 EN VDD VSS ctle
 xfinal OUTP OUTN OUTN EN VDD VSS final_stage
 
 * offset loop

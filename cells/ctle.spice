@@ -1,15 +1,19 @@
 * CTLE
 
-.subckt ctle V1 OUTP ZSEL0 ZSEL1 EN VDD VSS
+.subckt ctle V1 OUTP PEAK0 PEAK1 PEAK2 EN VDD VSS
 
-* enable inverter, minimum size for a 42 um header
+* enable inverter, minimum size for the two headers
 xen_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xen_p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* header, 14 um per unit finger
-* The drop is matched to the first and final stage headers so that the replica trip point follows
-* OUTP. L is 0.18 um because a 0.15 um header leaks about 1 uA at ff_hot.
-xhead vddi enb VDD VDD sky130_fd_pr__pfet_01v8 w=42 l=0.18 nf=3 ad=8.12 as=8.12 pd=57.16 ps=57.16
+* LF header, 5 um for the 42 uA of the LF pair
+* Its drop matches the first and final stage headers, so the LF pair nulls its current with V1 at its trip
+* point. L is 0.18 um because a 0.15 um header leaks at ff_hot.
+xhead vddi enb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* HP header, 14 um per unit finger of replica and HP current at the default setting
+* The replicas and the HP fingers share it, so the fingers stay balanced while the drop moves with the code.
+xhead_hp vddh enb VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.18 nf=5 ad=12.18 as=12.18 pd=85.74 ps=85.74
 
 * LF transconductor, two unit fingers
 * Its degenerated gm times Rf2 sets the transimpedance.
@@ -21,45 +25,139 @@ xlf_p OUTP V1 srcp vddi sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=
 xrs_n srcn VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.323
 xrs_p vddi srcp VSS sky130_fd_pr__res_high_po w=0.69 l=16.19
 
-* replica bias, one unit finger to share the trip point
-xrep_n vrep vrep VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrep_p vrep vrep vddi vddi sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* HP bias replicas, quarter fingers with their own rail switches held on
+* Every HP finger is a quarter of the unit finger (0.5/0.15 and 1.5/0.35 um), and its replica is built
+* from the same quarter with the same switches, so the replica's output is the finger's own trip point and a
+* finger draws no net current into OUTP when it is switched. The quarter trips 17 mV above the unit at tt.
+* NMOS bias, four quarters, quiet
+xrep_nn0 biasn biasn snn0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsw_nn0 snn0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_pn0 biasn biasn spn0 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsw_pn0 spn0 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrep_nn1 biasn biasn snn1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsw_nn1 snn1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_pn1 biasn biasn spn1 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsw_pn1 spn1 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrep_nn2 biasn biasn snn2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsw_nn2 snn2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_pn2 biasn biasn spn2 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsw_pn2 spn2 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrep_nn3 biasn biasn snn3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsw_nn3 snn3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_pn3 biasn biasn spn3 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsw_pn3 spn3 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* replica decoupling, 290 fF against 700 ohm
-xcdec vrep VSS sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* PMOS bias, eight quarters, 1/gm about 400 ohm at tt
+* The coupling current flows into this node, so its 1/gm adds to the gate bias resistor and carries the
+* spread of gm over the corners. Eight quarters keep it under a third of the resistor.
+xrep_np0 biasp biasp snp0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsw_np0 snp0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_pp0 biasp biasp spp0 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsw_pp0 spp0 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrep_np1 biasp biasp snp1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsw_np1 snp1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_pp1 biasp biasp spp1 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsw_pp1 spp1 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrep_np2 biasp biasp snp2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsw_np2 snp2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_pp2 biasp biasp spp2 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsw_pp2 spp2 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrep_np3 biasp biasp snp3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsw_np3 snp3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_pp3 biasp biasp spp3 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsw_pp3 spp3 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrep_np4 biasp biasp snp4 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsw_np4 snp4 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_pp4 biasp biasp spp4 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsw_pp4 spp4 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrep_np5 biasp biasp snp5 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsw_np5 snp5 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_pp5 biasp biasp spp5 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsw_pp5 spp5 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrep_np6 biasp biasp snp6 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsw_np6 snp6 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_pp6 biasp biasp spp6 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsw_pp6 spp6 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xrep_np7 biasp biasp snp7 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrsw_np7 snp7 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrep_pp7 biasp biasp spp7 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xrsw_pp7 spp7 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* power-down clamp, minimum size
-xoff vrep enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NMOS bias decoupling, 1 pF
+* No signal reaches this node, so the capacitor only filters the replica noise that all the HP NMOS share,
+* and it charges through 1/gm of four quarters in about 1 ns at wake-up.
+xcdec biasn VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
-* HP inverter, one unit finger for 7 dB of boost at 600 MHz
-xhp_n OUTP gn VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xhp_p OUTP gp vddi vddi sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* power-down clamps, minimum size
+xoff_n biasn enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_p biasp enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* coupling, 33 and 94 fF
-* Large coupling keeps the kT/C noise of the gate bias low; it is the CTLE's main noise source.
-xcc_n V1 gn sky130_fd_pr__cap_mim_m3_1 w=4.042 l=4.042
-xcc_p V1 gp sky130_fd_pr__cap_mim_m3_1 w=6.859 l=6.859
+* PMOS coupling, 70 fF
+* Only the PMOS gates are high-passed: the PMOS gm rises from ss_cold to ff_hot more than the NMOS gm,
+* which keeps the boost from falling at ff_hot, where the first stage is slowest.
+xcc V1 gp sky130_fd_pr__cap_mim_m3_1 w=5.766 l=5.766
 
-* gate bias, 3.2 k and 1.2 k
-* N-side resistors are about 2.6 times the P side, the ratio of the node capacitances, so both gates share one corner.
-xrb_n gn vrep VSS sky130_fd_pr__res_high_po w=0.69 l=5.72
-xrb_p gp vrep VSS sky130_fd_pr__res_high_po w=0.69 l=1.477
+* PMOS gate bias, 1.4 k
+* With 70 fF and the gates of ten quarters it puts the HP corner near 1 GHz at tt.
+xrb gp biasp VSS sky130_fd_pr__res_high_po w=0.69 l=2.022
 
-* zero leg A on ZSEL0, 4.5 k and 1.7 k
-* Each leg capacitor is at least five times its node, and each switch is under 10% of its leg.
-xrza_n gn zan VSS sky130_fd_pr__res_high_po w=0.35 l=3.517
-xcza_n zan san sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7
-xswa_n san ZSEL0 VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xrza_p gp zap VSS sky130_fd_pr__res_high_po w=0.69 l=2.467
-xcza_p zap sap sky130_fd_pr__cap_mim_m3_1 w=26.94 l=26.94
-xswa_p sap ZSEL0 VSS VSS sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
+* bit inverters for the PMOS switches, the enable inverter's size
+xinv0_n pb0 PEAK0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv0_p pb0 PEAK0 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv1_n pb1 PEAK1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv1_p pb1 PEAK1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinv2_n pb2 PEAK2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv2_p pb2 PEAK2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* zero leg B on ZSEL1, 2.2 k and 0.85 k, twice the conductance of A
-xrzb_n gn zbn VSS sky130_fd_pr__res_high_po w=0.35 l=1.274
-xczb_n zbn sbn sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7
-xswb_n sbn ZSEL1 VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xrzb_p gp zbp VSS sky130_fd_pr__res_high_po w=0.69 l=0.677
-xczb_p zbp sbp sky130_fd_pr__cap_mim_m3_1 w=26.94 l=26.94
-xswb_p sbp ZSEL1 VSS VSS sky130_fd_pr__nfet_01v8 w=36 l=0.15 nf=2 ad=5.22 as=10.4 pd=36.58 ps=73.16
+* HP fingers, quarter units with a switch at each rail end
+* Each switch is under a tenth of its device's 1/gm at tt (the unit's 2 and 6 um at 0.15 um). Every finger,
+* fixed or switched, carries the same switches, so all fingers match their replica and each other.
+* Three fixed fingers give code 0 its boost, so that the first step stays under 1 dB.
+xhp_nf0 OUTP biasn snf0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw_nf0 snf0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp_pf0 OUTP gp spf0 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsw_pf0 spf0 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhp_nf1 OUTP biasn snf1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw_nf1 snf1 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp_pf1 OUTP gp spf1 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsw_pf1 spf1 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhp_nf2 OUTP biasn snf2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw_nf2 snf2 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp_pf2 OUTP gp spf2 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsw_pf2 spf2 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* PEAK0, one finger
+xhp_na0 OUTP biasn sna0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw_na0 sna0 PEAK0 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp_pa0 OUTP gp spa0 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsw_pa0 spa0 pb0 vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* PEAK1, two fingers
+xhp_nb0 OUTP biasn snb0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw_nb0 snb0 PEAK1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp_pb0 OUTP gp spb0 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsw_pb0 spb0 pb1 vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhp_nb1 OUTP biasn snb1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw_nb1 snb1 PEAK1 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp_pb1 OUTP gp spb1 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsw_pb1 spb1 pb1 vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+
+* PEAK2, four fingers
+xhp_nc0 OUTP biasn snc0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw_nc0 snc0 PEAK2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp_pc0 OUTP gp spc0 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsw_pc0 spc0 pb2 vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhp_nc1 OUTP biasn snc1 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw_nc1 snc1 PEAK2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp_pc1 OUTP gp spc1 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsw_pc1 spc1 pb2 vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhp_nc2 OUTP biasn snc2 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw_nc2 snc2 PEAK2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp_pc2 OUTP gp spc2 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsw_pc2 spc2 pb2 vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xhp_nc3 OUTP biasn snc3 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsw_nc3 snc3 PEAK2 VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xhp_pc3 OUTP gp spc3 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xsw_pc3 spc3 pb2 vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends ctle

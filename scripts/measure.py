@@ -61,6 +61,36 @@ def bandwidth(freq, gain, reference_hz):
     return float(math.exp(math.log(freq[low]) + share * (math.log(freq[high]) - math.log(freq[low]))))
 
 
+def level_db(freq, gain, at_hz, reference_hz):
+    """Gain magnitude at one frequency over its value at a reference frequency, in dB."""
+    level = midband(freq, gain, at_hz)
+    reference = midband(freq, gain, reference_hz)
+    if level <= 0 or reference <= 0:
+        raise MeasureError("a gain magnitude is not positive")
+    return 20 * math.log10(level / reference)
+
+
+def largest_deviation_db(freq, gain, reference_hz, top_hz):
+    """Largest departure of the gain magnitude, up or down, from its value at the reference frequency, in dB,
+    over the sweep points from the reference to top_hz."""
+    _ascending(freq, "frequency")
+    reference = midband(freq, gain, reference_hz)
+    if not reference_hz < top_hz <= freq[-1]:
+        raise MeasureError(f"{top_hz:g} Hz lies outside the sweep or below the reference")
+    inside = (freq >= reference_hz) & (freq <= top_hz)
+    if np.count_nonzero(inside) < 2 or reference <= 0 or np.any(gain[inside] <= 0):
+        raise MeasureError("too few points or a gain magnitude that is not positive in the band")
+    return float(np.max(np.abs(20 * np.log10(gain[inside] / reference))))
+
+
+def steps(values):
+    """Differences between neighbouring values, in their order."""
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or len(values) < 2 or not np.all(np.isfinite(values)):
+        raise MeasureError("steps need two finite values or more")
+    return np.diff(values)
+
+
 def group_delay(freq, phase):
     """Group delay in seconds from an unwrapped or wrapped phase in radians."""
     _ascending(freq, "frequency")

@@ -1,0 +1,40 @@
+Peaking range: the whole chain at every setting
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include ../cells/armwake.spice
+.param vdd=1.8 code=32
+
+vdd vdd 0 {vdd}
+ven en_src 0 {vdd}
+ren en_src en 1k
+
+* photodiode and pad
+iin 0 in dc 0 ac 1
+cpd in 0 250f
+cpad in 0 100f
+
+.include stored_code.inc
+.include peak_setting.inc
+.include bias_idle.inc
+
+xdut in outp outn en iref clk cal cmp code0 code1 code2 code3 code4 code5 peak0 peak1 peak2 vdd 0 armwake
+
+* next stage
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.control
+save v(outp) v(outn) v(xdut.v1)
+
+* the setting the deck was given
+ac dec 100 1meg 10g
+wrdata peaking_given.txt v(outp) v(outn) v(xdut.v1)
+
+* every setting
+foreach setting 0 1 2 3 4 5 6 7
+  alterparam peak = $setting
+  reset
+  ac dec 100 1meg 10g
+  wrdata peaking_{$setting}.txt v(outp) v(outn) v(xdut.v1)
+end
+.endc
+.end
