@@ -72,15 +72,16 @@ def level_db(freq, gain, at_hz, reference_hz):
 
 def largest_deviation_db(freq, gain, reference_hz, top_hz):
     """Largest departure of the gain magnitude, up or down, from its value at the reference frequency, in dB,
-    over the sweep points from the reference to top_hz."""
+    over the sweep points between the reference and top_hz and at top_hz itself."""
     _ascending(freq, "frequency")
-    reference = midband(freq, gain, reference_hz)
     if not reference_hz < top_hz <= freq[-1]:
         raise MeasureError(f"{top_hz:g} Hz lies outside the sweep or below the reference")
+    reference = midband(freq, gain, reference_hz)
     inside = (freq >= reference_hz) & (freq <= top_hz)
-    if np.count_nonzero(inside) < 2 or reference <= 0 or np.any(gain[inside] <= 0):
-        raise MeasureError("too few points or a gain magnitude that is not positive in the band")
-    return float(np.max(np.abs(20 * np.log10(gain[inside] / reference))))
+    levels = np.append(gain[inside], midband(freq, gain, top_hz))
+    if reference <= 0 or np.any(levels <= 0):
+        raise MeasureError("a gain magnitude in the band is not positive")
+    return float(np.max(np.abs(20 * np.log10(levels / reference))))
 
 
 def steps(values):

@@ -13,8 +13,10 @@ import measure  # noqa: E402
 STEPS = {"flattest": 300e-9, "steepest": 550e-9}
 END = 800e-9
 OUTPUT_BAND = 15e-3
-# Each final value is the mean over the last 5 ns before the next step or the end.
+# Each final value is the mean over the last 5 ns before the next step or the end, over which the output
+# must move less than 1 mV, so that a slow tail is never taken for a final value.
 FINAL_WINDOW = 5e-9
+FLAT = 1e-3
 
 
 def load(path):
@@ -28,15 +30,20 @@ def load(path):
 
 
 def final_value(time, value, end):
-    inside = (time > end - FINAL_WINDOW) & (time <= end)
+    inside = (time >= end - FINAL_WINDOW) & (time < end)
     if not inside.any():
         raise measure.MeasureError(f"no sample lies in the {FINAL_WINDOW * 1e9:g} ns before {end * 1e9:.4g} ns")
+    span = value[inside].max() - value[inside].min()
+    if span > FLAT:
+        raise measure.MeasureError(f"still moving by {span * 1e3:.3g} mV in the {FINAL_WINDOW * 1e9:g} ns "
+                                   f"before {end * 1e9:.4g} ns")
     return float(value[inside].mean())
 
 
 def step_settling(time, waves, start, end):
-    """Settling time of each named wave after a step at start, to within the band of its value at end."""
-    return {name: measure.settle_time(time, value, start, final_value(time, value, end), OUTPUT_BAND, end)
+    """Settling time of each named wave after a step at start, to within the band of its value before end."""
+    stop = time[time < end][-1]
+    return {name: measure.settle_time(time, value, start, final_value(time, value, end), OUTPUT_BAND, stop)
             for name, value in waves.items()}
 
 
