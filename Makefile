@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: build layout layout-plot test check signoff burst plots datasheet-plots model-records tables cases light crossings \
-	first-stage final-stage ctle-boost dac-restart comparator-offset zsel-sweep cal-mismatch
+	first-stage final-stage ctle-boost dac-restart comparator-offset peaking-sweep cal-mismatch
 
 build: build/rtl/offset_search.vvp build/model/armwake.osdi build/logic/search_logic_cells.spice layout
 
@@ -100,8 +100,15 @@ crossings: layout
 	signoff sim signoff/crossings.toml dac_restart --corner $(CROSSINGS) --at code=0,32,63 -j 2 \
 		--out build/signoff/crossings.dac
 
-zsel-sweep: layout
-	$(SIM) ac --corner ss_cold,tt --at zsel0=0,1 --at zsel1=0,1
+# every peaking setting at ss_cold and tt, and setting changes at the three corners; VIEW=--schematic
+# simulates the cell netlists in place of the drawn cells
+VIEW ?=
+
+peaking-sweep: layout
+	status=0; \
+	$(SIM) peaking --corner ss_cold,tt $(VIEW) || status=1; \
+	$(SIM) peak_change --corner $(CORNERS) -j 2 $(VIEW) || status=1; \
+	exit $$status
 
 cal-mismatch: build
 	$(SIM) cal --corner $(CORNERS) --samples 32 -j 3 --out build/signoff/cal-mismatch

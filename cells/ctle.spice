@@ -25,11 +25,11 @@ xlf_p OUTP V1 srcp vddi sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=
 xrs_n srcn VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.323
 xrs_p vddi srcp VSS sky130_fd_pr__res_high_po w=0.69 l=16.19
 
-* HP bias replicas, quarter fingers with their own rail switches held on
-* Every HP finger is a quarter of the unit finger (0.5/0.15 and 1.5/0.35 um), and its replica is built
-* from the same quarter with the same switches, so the replica's output is the finger's own trip point and a
-* finger draws no net current into OUTP when it is switched. The quarter trips 17 mV above the unit at tt.
-* NMOS bias, four quarters, quiet
+* HP bias replicas, quarter fingers with their rail switches held on
+* The HP fingers are quarters of the unit finger (0.5/0.15 and 1.5/0.35 um), which trip about 15 mV above
+* the unit. Each replica is the same quarter with the same switches, so it biases the fingers at their own
+* trip point, and a finger switched on or off moves no current into OUTP.
+* NMOS bias, four quarters
 xrep_nn0 biasn biasn snn0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrsw_nn0 snn0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrep_pn0 biasn biasn spn0 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -48,8 +48,9 @@ xrep_pn3 biasn biasn spn3 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=
 xrsw_pn3 spn3 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * PMOS bias, eight quarters, 1/gm about 400 ohm at tt
-* The coupling current flows into this node, so its 1/gm adds to the gate bias resistor and carries the
-* spread of gm over the corners. Eight quarters keep it under a third of the resistor.
+* The coupling current returns through this node, so its 1/gm adds to the gate bias resistor. It is kept
+* apart from the NMOS bias and under a third of the resistor, because its spread over the corners raises
+* the boost at ss_cold.
 xrep_np0 biasp biasp snp0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrsw_np0 snp0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrep_pp0 biasp biasp spp0 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -84,8 +85,8 @@ xrep_pp7 biasp biasp spp7 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=
 xrsw_pp7 spp7 VSS vddh vddh sky130_fd_pr__pfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 * NMOS bias decoupling, 1 pF
-* No signal reaches this node, so the capacitor only filters the replica noise that all the HP NMOS share,
-* and it charges through 1/gm of four quarters in about 1 ns at wake-up.
+* No signal reaches this node, so the capacitor only filters the replica noise that every HP NMOS shares
+* (16 nA of input noise at tt), and it charges through four quarters in about 1 ns at wake-up.
 xcdec biasn VSS sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * power-down clamps, minimum size
@@ -93,12 +94,13 @@ xoff_n biasn enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 xoff_p biasp enb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * PMOS coupling, 70 fF
-* Only the PMOS gates are high-passed: the PMOS gm rises from ss_cold to ff_hot more than the NMOS gm,
-* which keeps the boost from falling at ff_hot, where the first stage is slowest.
+* Only the PMOS gates are high-passed. The PMOS gm rises from ss_cold to ff_hot more than the NMOS gm,
+* so the boost falls less at ff_hot, where the first stage is slowest.
 xcc V1 gp sky130_fd_pr__cap_mim_m3_1 w=5.766 l=5.766
 
-* PMOS gate bias, 1.4 k
-* With 70 fF and the gates of ten quarters it puts the HP corner near 1 GHz at tt.
+* PMOS gate bias, 1.5 k
+* With 70 fF, the gates of ten quarters and the replica's 1/gm it puts the high-pass corner at 880 MHz at
+* tt, so the boost keeps rising to 600 MHz and the 50 MHz gain stays within 0.3 dB at the steepest code.
 xrb gp biasp VSS sky130_fd_pr__res_high_po w=0.69 l=2.022
 
 * bit inverters for the PMOS switches, the enable inverter's size
@@ -109,10 +111,12 @@ xinv1_p pb1 PEAK1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.5
 xinv2_n pb2 PEAK2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xinv2_p pb2 PEAK2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* HP fingers, quarter units with a switch at each rail end
-* Each switch is under a tenth of its device's 1/gm at tt (the unit's 2 and 6 um at 0.15 um). Every finger,
-* fixed or switched, carries the same switches, so all fingers match their replica and each other.
-* Three fixed fingers give code 0 its boost, so that the first step stays under 1 dB.
+* HP fingers, quarters with a switch at each rail end
+* Each switch is under a tenth of its device's 1/gm at tt (the unit's 2 and 6 um, at 0.15 um). Fixed and
+* switched fingers carry the same switches, so every finger matches its replicas. Switching at the rails
+* moves no capacitor's charge, because the gates, the coupling capacitor and the bias nodes keep their
+* voltages at every code.
+* three fixed fingers, so that code 0 has boost enough to keep the first step under 1 dB
 xhp_nf0 OUTP biasn snf0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xsw_nf0 snf0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhp_pf0 OUTP gp spf0 vddh sky130_fd_pr__pfet_01v8_lvt w=1.5 l=0.35 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58
