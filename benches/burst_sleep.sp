@@ -1,6 +1,6 @@
 Start-up reference and long sleep at the reset code, dark
 .include ../cells/armwake.spice
-.param vdd=1.8 zsel0=1 zsel1=0
+.param vdd=1.8
 
 * Code 32 is the searched front end's reset state, so this copy's values after a wake are the start-up
 * reference. It sleeps for 300 ns and then for 5 us.
@@ -14,11 +14,10 @@ ren en_src en 1k
 vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
 rclk clk_src clk 50
 
-* zero setting, stored code and idle comparator
-vz0 z0 0 {vdd*zsel0}
-vz1 z1 0 {vdd*zsel1}
-rz0 z0 zsel0 1k
-rz1 z1 zsel1 1k
+* peaking setting
+.include peak_setting.inc
+
+* stored code and idle comparator
 vhigh high_src 0 pwl(0 0 10n {vdd})
 rhigh high_src high 1k
 rlow low 0 1k
@@ -32,7 +31,7 @@ cref_code32 iref_code32 0 1p
 * front end holding code 32
 cpd32 in32 0 250f
 cpad32 in32 0 100f
-xcode32 in32 outp32 outn32 en iref_code32 clk cal_idle cmp32 low low low low low high zsel0 zsel1 vdd_code32 0 armwake
+xcode32 in32 outp32 outn32 en iref_code32 clk cal_idle cmp32 low low low low low high peak0 peak1 peak2 vdd_code32 0 armwake
 cloadp32 outp32 0 50f
 cloadn32 outn32 0 50f
 
