@@ -4,7 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the requirements and the plan.
 Each finding below names the case that failed on paper, how serious it is, what was changed, and the
 run that covers it. A second reading of the plan added two cases, listed after the first nine, and the
-review before the signal path was drawn added five more, listed last.
+review before the signal path was drawn added five more. The review of the finished front end, which
+read every cell, bench, post script, the layout script, the logic and its flow and ran block benches on
+the extracted signal path, added the twelve cases from 17 on. The last four of them are the work after
+the peaking range, the gain modes and the input clamp.
 
 .. list-table::
    :header-rows: 1
@@ -98,8 +101,8 @@ review before the signal path was drawn added five more, listed last.
      - Breaks bandwidth and core_bandwidth
      - Each feedback resistor is one straight segment (Rf1 0.69 by 19 um, Rf2 1.41 by 7.2 um), and the
        schematic is written the same way. The extracted sizes are compared with the schematic's.
-     - ``ac`` and ``signal_path_ac`` on the extracted view, and the planted layout fault (Rf1 drawn at
-       the wrong width)
+     - ``ac`` and ``signal_path_ac`` on the extracted view, and the planted layout fault (Rf1 drawn as
+       five segments)
    * - 14
      - Fast and hot at 1.62 V with low R and C gave 636 MHz on the schematic, and coupling from IN to V1
        costs about 15 MHz per fF there because it sits across Rf1.
@@ -120,5 +123,82 @@ review before the signal path was drawn added five more, listed last.
      - Risks start-up, wake and function through a time-out, and the CI time
      - Every long bench sets ``minutes``, and no CI run may exceed 20 minutes. The single burst deck
        did pass 20 minutes at ss_cold once extracted, so the end-code wake-ups run as their own short
-       deck beside the searched front end, and burst.wake_ns is still the slowest of the three.
+       deck beside the searched front end, and burst.wake_ns is still the slowest of them.
      - CI wall time, burst bench time at ss_cold
+   * - 17
+     - The search's reset was a gate of EN, so EN falling within clock-to-Q of the last edge stored code
+       32 with DONE high, and the wrong code was held through every later wake.
+     - Loses the stored trim
+     - EN passes a two-flop synchroniser on CLK, and the search restarts synchronously, so every EN edge
+       either completes the search with its code or restarts it.
+     - ``logic`` bench: EN dropped at 61 phases across the last edges, exact-code checks, on the RTL and
+       on the synthesised cells with 1 ns clock-to-Q
+   * - 18
+     - Start-up was judged against the circuit's own later value, from a 200 ns supply ramp that the
+       circuit tracks, so a dead start read 0 ns.
+     - Row passes without showing start-up
+     - A 10 ns supply step, and a reference from a separate copy at the reset code after a wake, which
+       fails the bench unless its outputs sit at the trip point of its V1.
+     - ``burst`` bench, shown failing on a copy whose first stage is held off
+   * - 19
+     - Wake-up was judged on the differential output only, which the power-down clamps hold inside the
+       window in sleep, and after 300 ns of sleep only.
+     - Row can miss a slow common-mode recovery
+     - OUTP and OUTN are each judged as well, the criterion that sets the time is printed, and one copy
+       wakes after 5 us of sleep.
+     - ``burst`` bench, wake row
+   * - 20
+     - Printed self-checks gated nothing, and EN fell one clock cycle after DONE.
+     - Rows can pass on a wrong state
+     - rf1_noise_ratio, DONE and ``clipped`` of the offset bench are rows, the burst bench fails unless
+       DONE and the code are held from before EN falls to after the wake, and EN falls seven cycles after
+       DONE.
+     - ``noise``, ``cal`` and ``burst`` benches, each row shown failing on a scratch copy
+   * - 21
+     - A low-frequency doublet of the CTLE's zero legs lifted the gain 1.3 dB from 1 to 100 MHz, overstated
+       the bandwidth and set the group-delay ripple; switching a leg with EN high kicked the output by
+       497 mV.
+     - Margin overstated, stretch row missed, setting cannot change between bursts
+     - A peaking range of eight settings on balanced HP fingers switched at their rail ends, with no leg
+       capacitor; the ``ac`` bench prints the 100 MHz level and the peaking.
+     - ``peaking`` and ``peak_change`` rows, ``make peaking-sweep``
+   * - 22
+     - The planted layout fault (Rf1 drawn narrow) was caught by LVS, against its description.
+     - A false claim
+     - The fault now draws Rf1 as five series segments, which LVS merges and passes.
+     - ``signal_path`` faults, LVS run on the patched copy
+   * - 23
+     - The first stage's drain vias carried about 0.32 mA each at ff_hot against the kit's 0.29 mA.
+     - Electromigration
+     - Vias, strips, trunks and rails are sized from the ff_hot current, for both stages and the CTLE.
+     - Layout script, current table in the design notes
+   * - 24
+     - The parasitic budgets were compared per cell, not per node: IN to V1 3.0 fF against 0.5 fF, V1
+       about 19 fF and OUTP about 19.5 fF against 10 fF.
+     - Bandwidth margin
+     - Drain contacts trimmed where resistance allows, checked with resistance extracted, and the notes
+       tabulate whole nodes. The budgets are still missed and listed.
+     - Extracted ``ac`` and ``signal_path_ac``
+   * - 25
+     - The front end keeps a 50% eye only up to about 90 uA pp, and IN rises above the supply at 500 uA.
+     - Overload about 4 dB early, overstress at IN
+     - Later work: gain modes set by the line card with each grant, and an input clamp.
+     - Later work
+   * - 26
+     - Wake-up is set by the DAC's bias line and the CTLE's replica node, 49 ns against about 16 ns in the
+       best burst-mode receivers.
+     - Slower than the field
+     - The new CTLE has no leg capacitors on its bias nodes. A low-impedance IREF input and a precharge are
+       later work.
+     - Later work, ``burst`` wake row
+   * - 27
+     - A 1 uA DAC step is 3.6 mV at the output, so the residual offset sits near the eye's edge at the
+       sensitivity limit, and it drifts with temperature once held.
+     - Sensitivity penalty of up to about 4 dB
+     - Later work: a finer step, a comparator that cancels its own offset, and a re-trim in idle slots.
+     - Later work
+   * - 28
+     - The differential output rejects the supply by only 7 to 8 dB at 100 MHz.
+     - About 110 nA at the input per mV of ripple
+     - Later work: a replica or a regulated stage supply.
+     - Later work
