@@ -152,23 +152,24 @@ class Row:
         return self.gates[0][1]
 
 
-def row_length(l, fingers):
+def row_length(l, fingers, gap=BREAK):
     islands = [fingers] if isinstance(fingers, int) else list(fingers)
     gates = sum(islands) + 2
-    return gates * l + (gates + len(islands)) * SD + (len(islands) - 1) * BREAK
+    return gates * l + (gates + len(islands)) * SD + (len(islands) - 1) * gap
 
 
-def mos_row(cell, kind, x, y, w, l, fingers, bar="top", groups=None, partial=None, confine=None, strip=STRIP):
+def mos_row(cell, kind, x, y, w, l, fingers, bar="top", groups=None, partial=None, confine=None, strip=STRIP,
+            gap=BREAK):
     """A row of fingers with a shorted dummy at each end, lower left diffusion corner at (x, y).
 
-    fingers is a count, or a list of counts for diffusion islands BREAK apart. groups names each active finger's
+    fingers is a count, or a list of counts for diffusion islands gap apart. groups names each active finger's
     gate (default: one group); a run of neighbouring fingers of one group shares a contacted poly bar under a
     met1 bar on the bar side. Each dummy gate is tied on li1 to the outer source or drain beside it, on the other
     side. Every source and drain has a met1 strip: strips 0 and -1 are the dummies' outer ones, and strips 1 and
     -2 must be joined to them. partial, (indices, y0, y1), keeps the met1 of those sources or drains to y0..y1
     (li1 still runs their full length), which takes capacitance off an output. confine, (y0, y1) around that
     window, keeps their licon and li1 to y0..y1 as well, which takes the gate's fringe to the contacts off the
-    output. strip is the width of every met1 strip.
+    output. strip is the width of every met1 strip, and gap the space between diffusion islands.
     """
     implant, vt = MOS[kind]
     islands = [fingers] if isinstance(fingers, int) else list(fingers)
@@ -192,8 +193,8 @@ def mos_row(cell, kind, x, y, w, l, fingers, bar="top", groups=None, partial=Non
                 dummies.append((edge + i * (SD + l) + SD, len(centers) - 1 if k == 0 and i == 0 else len(centers)))
             elif slot is not None:
                 actives.append(edge + i * (SD + l) + SD)
-        edge += len(slots) * l + (len(slots) + 1) * SD + BREAK
-    length = edge - BREAK
+        edge += len(slots) * l + (len(slots) + 1) * SD + gap
+    length = edge - gap
 
     # mark implant, threshold and well
     rect(cell, implant, x - 0.125, y - 0.125, x + length + 0.125, y + w + 0.125)
@@ -582,243 +583,480 @@ def cover(cell, x0, y0, x1, y1):
     rect(cell, "npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
 
 
-def draw_ctle(library):
+# HP and replica quarter current per um of NMOS width at ff_hot with every finger on (code 7), and the LF pair's.
+# An operating point of the front end (schematic) gives 0.123 and 0.018.
+QUARTER_DENSITY = 0.125
+LF_DENSITY = 0.02
+
+ROW_GAP = 1.3  # between a quarter row and its switch row, where the dummy ties of both sit
+LINE = 0.6  # pitch of the lines beside a switch row and in the channel
+RISER = 0.8  # pitch of the vertical lines beside the logic
+
+
+@dataclasses.dataclass
+class Column:
+    """One quarter inverter by instance name: NMOS and PMOS quarters and the rail switch of each."""
+    n: str
+    n_switch: str
+    p: str
+    p_switch: str
+    drain: str
+
+
+def quarter_columns(parts, lf_n):
+    """Every HP finger and bias replica of the CTLE, in netlist order."""
+    def switch(quarter):
+        return next(name for name, part in parts.items() if part is not quarter and part.nodes[0] == quarter.nodes[2])
+
+    columns = []
+    for name, part in parts.items():
+        if part.model == lf_n.model and part is not lf_n:
+            partner = name.replace("_n", "_p", 1)
+            columns.append(Column(name, switch(part), partner, switch(parts[partner]), part.nodes[0]))
+    return columns
+
+
+def pairs(columns, what):
+    if len(columns) % 2:
+        raise ValueError(f"ctle: {len(columns)} {what} columns; the rows share drains in pairs")
+    return [columns[i:i + 2] for i in range(0, len(columns), 2)]
+
+
+def link(cell, upper, lower, y):
+    """Join the met1 strip box upper to the strip box lower below it, with a jog at height y."""
+    rect(cell, "met1", upper[0], y - STRIP / 2, upper[2], upper[1])
+    rect(cell, "met1", lower[0], lower[3], lower[2], y + STRIP / 2)
+    rect(cell, "met1", min(upper[0], lower[0]), y - STRIP / 2, max(upper[2], lower[2]), y + STRIP / 2)
+
+
+def stub(cell, bar, y):
+    """A met1 drop from the middle of a gate bar to a met2 line at height y, with its via."""
+    x = (bar[0] + bar[2]) / 2
+    rect(cell, "met1", x - STRIP / 2, min(bar[1], y), x + STRIP / 2, max(bar[3], y))
+    via1(cell, x, y)
+
+
+def reach(cell, row, indices, y0, y1):
+    """The row with the met1 strips of the given sources or drains run out over y0..y1, for a bus there."""
+    stretched = dataclasses.replace(row, strips=list(row.strips))
+    for i in indices:
+        x0, sy0, x1, sy1 = row.strips[i]
+        stretched.strips[i] = rect(cell, "met1", x0, min(sy0, y0), x1, max(sy1, y1))
+    return stretched
+
+
+def line(cell, x0, x1, y, layer="met2", width=0.3):
+    return rect(cell, layer, min(x0, x1), y - width / 2, max(x0, x1), y + width / 2)
+
+
+def fits(length, size, space, enclosure):
+    """Cuts of one column that a piece of metal length long holds."""
+    return max(0, int((length - 2 * enclosure + space) / (size + space) + 1e-6))
+
+
+def ctle(library):
+    """The CTLE: LF pair, HP quarter fingers with their bias replicas and rail switches, headers and logic.
+
+    Every size comes from cells/ctle.spice. The HP fingers and the replicas share one NMOS and one PMOS row,
+    two columns to an island with their drain between them, and each switch sits under its own quarter in a
+    row beside them. Both quarter rows turn their gate bars to one channel, where biasn, biasp and gp run.
+    """
+    parts = devices("ctle")
+    lf_n, lf_p = parts["xlf_n"], parts["xlf_p"]
+    outp, v1, srcn, vss = lf_n.nodes
+    srcp, vddi = lf_p.nodes[2:]
+    coupling, decoupling, gate_bias = parts["xcc"], parts["xcdec"], parts["xrb"]
+    gp = coupling.nodes[1]
+    vdd = parts["xhead"].nodes[2]
+    en, enb = parts["xen_n"].nodes[1], parts["xen_n"].nodes[0]
+
+    # sort quarter columns into HP fingers and replicas
+    columns = quarter_columns(parts, lf_n)
+    hp = [entry for entry in columns if entry.drain == outp]
+    biasn = parts[hp[0].n].nodes[1]
+    replicas = {}
+    for entry in columns:
+        if entry.drain != outp:
+            replicas.setdefault(entry.drain, []).append(entry)
+    biasp = next(net for net in replicas if net != biasn)
+    size = {}
+    for role in ("n", "n_switch", "p", "p_switch"):
+        found = {finger(parts[getattr(entry, role)]) for entry in columns}
+        if len(found) != 1 or next(iter(found))[2] != 1:
+            raise ValueError(f"ctle: the {role} devices differ or have more than one finger: {found}")
+        size[role] = next(iter(found))
+
+    # Put the replicas between the HP fingers, the NMOS-bias pairs on both sides of the PMOS-bias pairs.
+    hp_pairs, rn_pairs, rp_pairs = pairs(hp, "HP"), pairs(replicas[biasn], biasn), pairs(replicas[biasp], biasp)
+    half, split = (len(hp_pairs) + 1) // 2, len(rn_pairs) // 2
+    order = hp_pairs[:half] + rn_pairs[:split] + rp_pairs + rn_pairs[split:] + hp_pairs[half:]
+    ordered = [entry for pair in order for entry in pair]
+    count = len(order)
+    islands = [0] + [2] * count + [0]
+    drains = {}
+    for j, pair in enumerate(order):
+        drains.setdefault(pair[0].drain, []).append(3 + 3 * j)
+    sources = [index for j in range(count) for index in (2 + 3 * j, 4 + 3 * j)]
+    ends = [0, 1, 3 * count + 2, 3 * count + 3]
     cell = library.new_cell("ctle")
+    print(f"drawing ctle: {len(hp)} HP fingers, {len(replicas[biasn])} {biasn} and {len(replicas[biasp])} {biasp} "
+          f"replicas in {count} islands of {'/'.join(str(size[role][:2]) for role in size)} um")
 
-    # substrate rail
-    vss = tap(cell, "p", -0.3, -1.1, 46.0, -0.65)
+    # size metal for the current at ff_hot, every finger on
+    quarter = QUARTER_DENSITY * size["n"][0]
+    total = quarter * len(columns)
+    lf = LF_DENSITY * finger(lf_n)[0] * finger(lf_n)[2]
+    head_w, head_l, head_count = finger(parts["xhead_hp"])
+    head_strip = max(STRIP, needed(2 * total / head_count, "met1"))
+    rail_height = max(0.8, needed(total + lf, "met1"))
+    supply_bus = max(0.7, needed(total, "met2"), column(-(-needed(total / 2, "via") // 2), 0.15, 0.17, 0.085))
+    trunk = max(0.37, needed(len(hp) * quarter + lf, "met3"))
+    window = fits(trunk, 0.15, 0.17, 0.085), fits(trunk, 0.2, 0.2, 0.085), fits(trunk, 0.17, 0.19, 0.06)
+    bus_vias = fits(supply_bus, 0.15, 0.17, 0.085)
+    plate = 2 * ((head_count + 1) // 2 - 1) * (SD + head_l) + head_strip + 0.1
+    plate_vias = fits(rail_height, 0.15, 0.17, 0.085) * fits(plate, 0.15, 0.17, 0.085)
+    table = [
+        ("HP drain, two quarters", 2 * quarter, f"{window[2]} mcon, {window[0]} via1, {window[1]} via2, {STRIP} um met1",
+         min(window[2] * LIMIT["mcon"], window[0] * LIMIT["via"], window[1] * LIMIT["via2"], STRIP * LIMIT["met1"])),
+        ("quarter source to its switch", quarter, f"{fits(size['n'][0], 0.17, 0.19, 0.03)} mcon, {STRIP} um met1",
+         min(fits(size["n"][0], 0.17, 0.19, 0.03) * LIMIT["mcon"], STRIP * LIMIT["met1"])),
+        ("switch rail strip, two quarters", 2 * quarter, f"{bus_vias} via1, {STRIP} um met1",
+         min(bus_vias * LIMIT["via"], STRIP * LIMIT["met1"])),
+        ("OUTP trunks and joiner", len(hp) * quarter + lf, f"{trunk} um met3", trunk * LIMIT["met3"]),
+        ("VSS and vddh buses over the switches", total, f"{supply_bus} um met2", supply_bus * LIMIT["met2"]),
+        ("each end of those buses", total / 2, f"{2 * bus_vias} via1, two {STRIP} um met1 strips",
+         min(2 * bus_vias * LIMIT["via"], 2 * STRIP * LIMIT["met1"])),
+        ("VSS, vddh and VDD rails", total + lf, f"{rail_height} um met1", rail_height * LIMIT["met1"]),
+        ("HP header strip, two fingers", 2 * total / head_count, f"{head_strip} um met1", head_strip * LIMIT["met1"]),
+        ("HP header plate onto vddh", total, f"{plate_vias} via1", plate_vias * LIMIT["via"]),
+        ("LF drain and sources", lf, f"{window[0]} via1, {STRIP} um met1", min(window[0] * LIMIT["via"],
+                                                                               STRIP * LIMIT["met1"])),
+    ]
+    for name, current, drawn, limit in table:
+        print(f"ctle: {name}: {current:.3f} mA at ff_hot on {drawn}, {limit:.2f} mA at the kit's limits")
+        if limit < current:
+            raise ValueError(f"ctle: {name} carries {current:.3f} mA, more than its {limit:.2f} mA")
 
-    # enable inverter, clamp and header
-    print("ctle: enable, clamp and header")
-    enable = mos_row(cell, "nfet_01v8", 0.0, 1.0, 1.0, 0.15, [1, 1], "top", ["EN", "enb"])
-    extend(cell, enable, [0, 1, 4, 5], vss[3] - 0.1)
-    enable_p = mos_row(cell, "pfet_01v8", 0.0, 5.5, 2.0, 0.15, [1, 0], "bottom", ["EN"])
-    head = mos_row(cell, "pfet_01v8", 3.5, 5.5, 3.5, 0.18, 12, "bottom", ["enb"] * 12)
-    vdd = tap(cell, "n", -0.3, 9.65, 11.57, 10.1)
-    rect(cell, "nwell", -0.48, 5.32, 11.75, 10.28)
-    extend(cell, enable_p, [0, 1, 3, 4], vdd[1] + 0.1)
-    extend(cell, head, [0] + list(range(1, 15, 2)) + [14], vdd[1] + 0.1)
+    # place the quarter and switch rows, island centres aligned
+    n_w, n_l, _ = size["n"]
+    p_w, p_l, _ = size["p"]
+    ns_w, ns_l, _ = size["n_switch"]
+    ps_w, ps_l, _ = size["p_switch"]
+    pitch = max(2 * length + 3 * SD for length in (n_l, p_l, ns_l, ps_l)) + BREAK
+    lf_w, lf_l, lf_count = finger(lf_n)
+    lfp_w, lfp_l, _ = finger(lf_p)
+    side = snap(coupling.params["w"])
+    joint = side + 2.2
+    lf_center = joint + 0.8 + max(length + 2 * SD + BREAK + (lf_count * length + (lf_count + 1) * SD) / 2
+                                  for length in (lf_l, lfp_l))
+    lf_right = lf_center + max((lf_count * length + (lf_count + 1) * SD) / 2 + BREAK + length + 2 * SD
+                               for length in (lf_l, lfp_l))
+    first = snap(lf_right + 2.6 + pitch + SD / 2)
 
-    # LF, replica and HP units
-    print("ctle: inverter units")
-    nrow = mos_row(cell, "nfet_01v8_lvt", 14.1, 0.0, 2.0, 0.15, [0, 1, 1, 1, 1, 0], "top",
-                      ["V1", "vrep", "gn", "V1"])
-    prow = mos_row(cell, "pfet_01v8_lvt", 13.5, 5.5, 6.0, 0.35, [0, 1, 1, 1, 1, 0], "bottom",
-                      ["V1", "vrep", "gp", "V1"])
-    vddi = tap(cell, "n", 13.3, 12.15, 22.3, 12.6)
-    rect(cell, "nwell", 13.12, 5.32, 22.48, 12.78)
-    extend(cell, nrow, [0, 1, 4, 6, 10, 11], vss[3] - 0.1)
-    extend(cell, prow, [0, 1, 4, 6, 10, 11], vddi[1] + 0.1)
+    def place(role, y, bar, partial=None, confine=None):
+        device = parts[getattr(ordered[0], role)]
+        w, l, _ = finger(device)
+        island = 2 * l + 3 * SD
+        x = first - (l + 2 * SD) - pitch + island / 2
+        groups = [parts[getattr(c, role)].nodes[1] for c in ordered]
+        return mos_row(cell, device.model, x, y, w, l, islands, bar, groups, partial=partial, confine=confine,
+                       gap=pitch - island)
 
-    # Tie each replica drain to its own gate bar beside it.
-    extend(cell, nrow, [5], nrow.gates[1][1][3])
-    bar, strip = prow.gates[1][1], prow.strips[5]
-    rect(cell, "met1", bar[0], bar[1], strip[2], bar[3])
-    rect(cell, "met1", strip[0], bar[1], strip[2], strip[1] + 0.1)
+    print("ctle: quarter and switch rows")
+    n_switch = place("n_switch", 0.0, "bottom")
+    n_y = ns_w + ROW_GAP
+    n_row = place("n", n_y, "top", partial=(drains[outp], *around(n_y + n_w / 2, trunk)))
+    channel = n_y + n_w + 0.335
+    p_y = snap(channel + 3 * LINE + 0.335)
+    p_bus = (p_y + p_w - 0.1 - trunk, p_y + p_w - 0.1)
+    p_contacts = (p_y + p_w - max(trunk + 0.1, licon_column(2)), p_y + p_w)
+    p_row = place("p", p_y, "bottom", partial=(drains[outp], *p_bus), confine=p_contacts)
+    ps_y = p_y + p_w + ROW_GAP
+    p_switch = place("p_switch", ps_y, "top")
+    right = n_row.diff[2]
 
-    # join N and P gates of the LF and replica units
-    jumpers = []
-    for i in (0, 1, 3):
-        low, high = nrow.gates[i][1], prow.gates[i][1]
-        jumpers.append(rect(cell, "met1", min(low[0], high[0]), low[1], max(low[2], high[2]), high[3]))
+    # join each quarter's source to its switch, and the dummies to theirs
+    for index in sources:
+        link(cell, n_row.strips[index], n_switch.strips[index], (ns_w + n_y) / 2)
+        link(cell, p_switch.strips[index], p_row.strips[index], (p_y + p_w + ps_y) / 2)
+    for row, y in ((n_row, n_row.diff[1] - 0.6), (p_row, p_row.diff[3] + 0.6)):
+        for pair in (ends[:2], ends[2:]):
+            a, b = (row.strips[i] for i in pair)
+            rect(cell, "met1", a[0], y - STRIP / 2, b[2], y + STRIP / 2)
+            for box in (a, b):
+                rect(cell, "met1", box[0], min(box[1], y), box[2], max(box[3], y))
+    for index in (0, -1):
+        link(cell, n_row.strips[index], n_switch.strips[index], n_row.diff[1] - 0.6)
+        link(cell, p_switch.strips[index], p_row.strips[index], p_row.diff[3] + 0.6)
 
-    # source and drain buses
-    srcn = bus(cell, nrow, [2, 8], 0.2, 0.55)
-    outn = bus(cell, nrow, [3, 7, 9], 1.45, 1.77)
-    srcp = bus(cell, prow, [2, 8], 10.5, 10.85)
-    outp = bus(cell, prow, [3, 7, 9], 5.75, 6.07)
-    supply = bus(cell, head, list(range(2, 13, 2)), 6.8, 7.15)
-    rect(cell, "met2", srcn[0], srcn[1], 21.15, srcn[3])
-    rect(cell, "met2", srcp[0], srcp[1], 22.2, srcp[3])
-    rect(cell, "met2", 3.4, supply[1], prow.strips[1][2], supply[3])
-    bus(cell, prow, [0, 1], 6.8, 7.15)
+    # drop switch gates to select lines under the NMOS switches and over the PMOS switches
+    peaks = sorted({net for net in (parts[c.n_switch].nodes[1] for c in hp)} - {vdd})
+    logic_n = [name for name, part in parts.items() if part.model == "nfet_01v8" and part.nodes[0] not in
+               {parts[c.n_switch].nodes[0] for c in columns}]
+    logic_p = [name for name, part in parts.items() if part.model == "pfet_01v8" and part.nodes[3] == vdd
+               and name not in ("xhead", "xhead_hp")]
+    bits = [parts[name].nodes[0] for name in logic_p if parts[name].nodes[0] != enb]
+    low_nets = [vdd] + peaks + [en, enb]
+    high_nets = [vss] + bits
+    low = {net: -(0.945 + k * LINE) for k, net in enumerate(low_nets)}
+    high = {net: p_switch.diff[3] + 0.945 + k * LINE for k, net in enumerate(high_nets)}
+    for row, lines in ((n_switch, low), (p_switch, high)):
+        for group, bar in row.gates:
+            stub(cell, bar, lines[group])
 
-    # OUTP, between the enable block and the units
-    rect(cell, "met2", 13.015, outn[1], outn[0] + 0.1, outn[3])
-    rect(cell, "met2", 13.015, outp[1], outp[0] + 0.1, outp[3])
-    via(cell, 13.2, middle(outn)[1], "met2", "met3", 0.37)
-    via(cell, 13.2, middle(outp)[1], "met2", "met3", 0.37)
-    wire(cell, "met3", 13.2, middle(outn)[1], 13.2, middle(outp)[1])
-    label(cell, "OUTP", "met3", 13.2, 3.0)
+    # join switch rails on buses over their rows, which reach the rails down the dummy strips
+    rail_top = min(low.values()) - 0.6
+    vddh_bottom = max(high.values()) + 0.6
+    for row, level in ((n_switch, rail_top), (p_switch, vddh_bottom)):
+        middle_y = (row.diff[1] + row.diff[3]) / 2
+        shared = [3 + 3 * j for j in range(count)]
+        bus(cell, row, shared + ends, middle_y - supply_bus / 2, middle_y + supply_bus / 2)
+        extend(cell, row, ends, level)
+    vddh_rail = tap(cell, "n", n_switch.diff[0] - 0.5, vddh_bottom, right + 0.5, vddh_bottom + rail_height)
+    rect(cell, "nwell", n_switch.diff[0] - 0.68, p_y - 0.18, right + 0.68, vddh_rail[3] + 0.18)
 
-    # channel: V1, vrep and the HP gates
+    # tie replica drains to their gate bars across the channel
     print("ctle: channel")
-    for box in (jumpers[0], jumpers[2]):
-        via(cell, box[0] + 0.165, 4.3, "met1", "met2")
-    rect(cell, "met2", jumpers[0][0], 4.15, 20.35, 4.45)
-    label(cell, "V1", "met2", jumpers[0][0] + 0.2, 4.3)
-    via(cell, jumpers[1][0] + 0.165, 3.65, "met1", "met2")
-    hp_n, hp_p = middle(nrow.gates[2][1]), middle(prow.gates[2][1])
-    via(cell, *hp_n, "met1", "met2")
-    via(cell, *hp_p, "met1", "met2")
-    # Lift gn over the NMOS drains and drop it again past the row, away from OUTP and vrep.
-    wire(cell, "met2", hp_n[0], hp_n[1], hp_n[0], 3.0)
-    wire(cell, "met2", hp_n[0], 3.0, 21.3, 3.0)
-    wire(cell, "met2", 21.3, 3.0, 21.3, hp_n[1])
-    rect(cell, "met2", 21.15, 2.185, 34.2, 2.485)
-    rect(cell, "met2", hp_p[0], 5.015, 34.2, 5.315)
+    for net in (biasn, biasp):
+        for index in drains[net]:
+            low_strip, high_strip = n_row.strips[index], p_row.strips[index]
+            rect(cell, "met1", low_strip[0], low_strip[1], low_strip[2], high_strip[3])
 
-    # enable wiring
-    en_n, en_p = enable.gates[0][1], enable_p.gates[0][1]
-    rect(cell, "met1", min(en_n[0], en_p[0]), en_n[1], max(en_n[2], en_p[2]), en_p[3])
-    label(cell, "EN", "met1", en_n[0] + 0.165, 3.6)
-    bus(cell, enable, [2], 1.3, 1.7)
-    bus(cell, enable, [3], 1.3, 1.7)
-    bus(cell, enable_p, [2], 6.0, 6.4)
-    wire(cell, "met2", enable.centers[2], 1.5, enable.centers[2], 4.3)
-    wire(cell, "met2", enable_p.centers[2], 6.2, enable_p.centers[2], 4.3)
-    wire(cell, "met2", enable.centers[3], 1.5, enable.centers[3], 3.65)
-    off = enable.gates[1][1]
-    rect(cell, "met1", off[0], off[1], off[2], 4.45)
-    via(cell, middle(off)[0], 4.3, "met1", "met2")
-    gate = head.gates[0][1]
-    rect(cell, "met1", gate[0], 4.15, gate[0] + 0.33, gate[3])
-    via(cell, gate[0] + 0.165, 4.3, "met1", "met2")
-    rect(cell, "met2", enable.centers[2] - 0.15, 4.15, gate[0] + 0.33, 4.45)
-    rect(cell, "met2", enable.centers[3] - 0.15, 3.5, 31.7, 3.8)
-    label(cell, "VDD", "met1", 5.0, middle(vdd)[1])
+    # Run biasn a line clear of the NMOS bars, so that it stays off the OUTP bus over their row.
+    bias_n_y, bias_p_y, gate_y = channel + LINE, channel + 2 * LINE, channel + 3 * LINE
+    for group, bar in n_row.gates:
+        if group == biasn:
+            stub(cell, bar, bias_n_y)
+    for group, bar in p_row.gates:
+        if group == gp:
+            via1(cell, (bar[0] + bar[2]) / 2, gate_y)
+    for index in drains[biasp]:
+        via1(cell, n_row.centers[index], bias_p_y)
+    gate_bars = [bar for group, bar in p_row.gates if group == gp]
+    bias_bars = [bar for group, bar in n_row.gates if group == biasn]
 
-    # coupling capacitors, V1 on their top plates
-    print("ctle: coupling capacitors")
-    _, top_p = mim(cell, 24.0, 5.9, 6.86)
-    _, top_n = mim(cell, 25.41, -2.74, 4.04)
-    via(cell, 20.1, 4.3, "met2", "met4")
-    wire(cell, "met4", 20.1, 4.3, 27.43, 4.3)
-    wire(cell, "met4", 27.43, top_n[3] - 0.2, 27.43, top_p[1] + 0.2)
-    via(cell, 25.4, 2.335, "met2", "met3")
-    rect(cell, "met3", 25.21, 1.4, 25.65, 2.5)
-    via(cell, 24.5, 5.165, "met2", "met3")
-    rect(cell, "met3", 24.25, 5.2, 24.75, 5.75)
-    via(cell, 31.5, 3.65, "met2", "met3")
+    # place LF rows beside the quarter rows, gate bars in the channel
+    print("ctle: LF pair")
+    lf_island = lambda length: lf_count * length + (lf_count + 1) * SD
+    n_bus = around(n_y + n_w / 2, trunk)
+    lf_drains, lf_sources = list(range(3, lf_count + 2, 2)), list(range(2, lf_count + 3, 2))
+    lf_low = mos_row(cell, lf_n.model, lf_center - lf_island(lf_l) / 2 - BREAK - lf_l - 2 * SD, n_y + n_w - lf_w,
+                     lf_w, lf_l, [0, lf_count, 0], "top", partial=(lf_drains, *n_bus),
+                     confine=(n_y + n_w - max(trunk + 0.13, licon_column(2)), n_y + n_w))
+    lf_high = mos_row(cell, lf_p.model, lf_center - lf_island(lfp_l) / 2 - BREAK - lfp_l - 2 * SD, p_y, lfp_w, lfp_l,
+                      [0, lf_count, 0], "bottom", partial=(lf_drains, *p_bus), confine=p_contacts)
+    lf_ends = [0, 1, lf_count + 3, lf_count + 4]
 
-    # gate bias and zero-leg resistors, gate heads on the left
-    print("ctle: gate resistors")
-    left = 33.0
-    stack = [("zbn", 0.35, 1.275), ("zan", 0.35, 3.515), ("dummy", 0.69, 5.72), ("gn", 0.69, 5.72),
-             ("gp", 0.69, 1.475), ("dummy", 0.69, 1.475), ("zap", 0.69, 2.465), ("zbp", 0.69, 0.675)]
-    heads, y = {}, 0.5
-    for name, width, length in stack:
-        found = resistor(cell, left, y, width, length)
-        heads.setdefault(name, []).append(found)
-        y += width + RES_SPACE
-    cover(cell, left, 0.5, left + 4.16 + 5.72, y - RES_SPACE)
-    tie = tap(cell, "p", left + 10.6, -0.65, left + 11.05, 18.15)
+    # Join OUTP drains on met3, and tie the buses between the LF pair and the quarters, so that neither runs
+    # past the last HP drain.
+    print("ctle: OUTP")
+    low_bus = bus(cell, n_row, drains[outp], *n_bus, top="met3")
+    high_bus = bus(cell, p_row, drains[outp], *p_bus, top="met3")
+    lf_low_bus = bus(cell, lf_low, lf_drains, *n_bus, top="met3")
+    lf_high_bus = bus(cell, lf_high, lf_drains, *p_bus, top="met3")
+    rect(cell, "met3", lf_low_bus[0], n_bus[0], low_bus[2], n_bus[1])
+    rect(cell, "met3", lf_high_bus[0], p_bus[0], high_bus[2], p_bus[1])
+    joiner = snap((lf_right + n_switch.diff[0] - trunk) / 2)
+    rect(cell, "met3", joiner, n_bus[0], joiner + trunk, p_bus[1])
+    label(cell, outp, "met3", joiner + trunk / 2, (n_bus[1] + p_bus[0]) / 2)
 
-    # gate trunks
-    for names in (("zbn", "zan", "gn"), ("gp", "zap", "zbp")):
-        near = [heads[name][0]["a"] for name in names]
-        for head in near:
-            via(cell, left + 1.05, middle(head)[1], "met1", "met2")
-        wire(cell, "met2", left + 1.05, middle(near[0])[1], left + 1.05, middle(near[-1])[1], 0.32)
+    # join LF sources on met2, dummies to VSS and vddi
+    source_window = (lf_low.diff[1] - 0.81, lf_low.diff[1] - 0.45)
+    source_n = bus(cell, reach(cell, lf_low, lf_sources, *source_window), lf_sources, *source_window)
+    extend(cell, lf_low, lf_ends, rail_top)
+    source_window = (lf_high.diff[3] + 0.45, lf_high.diff[3] + 0.81)
+    source_p = bus(cell, reach(cell, lf_high, lf_sources, *source_window), lf_sources, *source_window)
+    vddi_tap = tap(cell, "n", lf_high.diff[0] - 0.3, source_p[3] + 0.45, lf_high.diff[2] + 0.3, source_p[3] + 1.05)
+    extend(cell, lf_high, lf_ends, vddi_tap[1])
+    rect(cell, "nwell", lf_high.diff[0] - 0.48, p_y - 0.18, lf_high.diff[2] + 0.48, vddi_tap[3] + 0.18)
 
-    # dummies to the tie
-    for found in heads["dummy"]:
-        rect(cell, "met1", found["a"][0], found["a"][1], tie[0] + 0.1, found["a"][3])
+    # join LF gates on the left, V1 up to met4
+    left = joint
+    for row in (lf_low, lf_high):
+        bar = row.gate
+        rect(cell, "met1", left, bar[1], bar[0] + 0.1, bar[3])
+    rect(cell, "met1", left, lf_low.gate[1], left + 0.4, lf_high.gate[3])
+    v1_via = via(cell, left + 0.2, channel, "met1", "met4")
 
-    # replica bias to the far heads
-    bias_n, bias_p = middle(heads["gn"][0]["b"]), middle(heads["gp"][0]["b"])
-    via(cell, *bias_n, "met1", "met4")
-    via(cell, *bias_p, "met1", "met3")
-    wire(cell, "met3", 31.5, 3.65, bias_n[0], 3.65)
-    wire(cell, "met3", bias_p[0], 3.65, *bias_p)
+    # place the coupling capacitor left of the LF pair, V1 on its top plate
+    print("ctle: coupling capacitor and gate bias")
+    centre = (n_y + n_w + p_y) / 2
+    plate, top = mim(cell, 0.0, snap(centre - side / 2), side)
+    wire(cell, "met4", middle(v1_via)[0], channel, middle(top)[0], channel)
+    label(cell, v1, "met4", middle(top)[0], channel)
+    tab = rect(cell, "met3", plate[2] - 0.1, gate_y - 0.25, plate[2] + 0.5, gate_y + 0.25)
+    via(cell, tab[2] - 0.25, gate_y, "met2", "met3")
+    line(cell, tab[2] - 0.25, max(bar[2] for bar in gate_bars), gate_y)
 
-    # zero-leg far heads up to met4
-    ends = {name: middle(heads[name][0]["b"]) for name in ("zan", "zbn", "zap", "zbp")}
-    for name, point in ends.items():
-        via(cell, *point, "met1", "met4")
+    # Place the gate bias resistor under the capacitor. Its biasp end rises on met3 1.2 um clear of the
+    # capacitor's bottom plate, as the kit requires of other met3.
+    riser = side + 1.6
+    rb_w, rb_l = gate_bias.params["w"], gate_bias.params["l"]
+    rb_y = source_n[1] - 0.3 - rb_w
+    rb = resistor(cell, riser - HEAD - rb_l - 1.0, rb_y, rb_w, rb_l)
+    low_end = via(cell, *middle(rb["a"]), "met1", "met3")
+    rect(cell, "met3", low_end[0], low_end[1], low_end[2], plate[1] + 0.3)
+    high_end = via(cell, riser, middle(rb["b"])[1], "met1", "met3")
+    rect(cell, "met3", riser - 0.15, high_end[1], riser + 0.15, bias_p_y + 0.25)
+    via(cell, riser, bias_p_y, "met2", "met3")
 
-    # degeneration pair, sources on the right
+    # place the degeneration pair on the far left, with a dummy of each length beside it
     print("ctle: degeneration pair")
-    right = 22.5
-    pair = [("dummy", 8.325, -2.59), ("srcn", 8.325, -3.76), ("srcp", 16.19, -4.93), ("dummy", 16.19, -6.1)]
-    degen = {}
-    for name, length, y in pair:
-        degen.setdefault(name, []).append(resistor(cell, right - length - 4.16, y, 0.69, length))
-    cover(cell, right - 20.35, -6.1, right, -1.9)
-    short, long = degen["dummy"]
-    rect(cell, "met1", short["a"][0], short["a"][1], short["b"][2], short["a"][3])
-    rect(cell, "met1", long["a"][0], long["a"][1], long["b"][2], long["a"][3])
-    ground = degen["srcn"][0]["a"]
-    rect(cell, "met1", ground[0] + 0.1, ground[1], ground[0] + 0.6, vss[1] + 0.1)
-    via(cell, 6.0, middle(long["a"])[1], "met1", "met2")
-    via(cell, 6.0, middle(vss)[1], "met1", "met2")
-    wire(cell, "met2", 6.0, middle(long["a"])[1], 6.0, middle(vss)[1])
-    head_n, head_p = degen["srcn"][0]["b"], degen["srcp"][0]["b"]
-    via(cell, 21.0, middle(head_n)[1], "met1", "met2")
-    wire(cell, "met2", 21.0, middle(head_n)[1], 21.0, 0.4)
-    via(cell, 22.0, middle(head_p)[1], "met1", "met3")
-    via(cell, 22.0, 10.675, "met2", "met3")
-    wire(cell, "met3", 22.0, middle(head_p)[1], 22.0, 10.675)
-    supply_end = degen["srcp"][0]["a"]
-    via(cell, 3.6, middle(supply_end)[1], "met1", "met3")
-    via(cell, 3.6, 6.975, "met2", "met3")
-    wire(cell, "met3", 3.6, middle(supply_end)[1], 3.6, 6.975)
-    label(cell, "VSS", "met1", 5.0, middle(vss)[1])
+    rs_w = parts["xrs_p"].params["w"]
+    if parts["xrs_n"].params["w"] != rs_w:
+        raise ValueError("ctle: the degeneration pair must share one width")
+    n_len, p_len = parts["xrs_n"].params["l"], parts["xrs_p"].params["l"]
+    res_x = -1.5 - 4 * rs_w - 3 * RES_SPACE
+    res_y = snap(middle(source_n)[1] - HEAD - n_len - 1.0)
+    stack = [("dummy", p_len), (srcp, p_len), (srcn, n_len), ("dummy", n_len)]
+    found = {}
+    for k, (net, length) in enumerate(stack):
+        found.setdefault(net, []).append(resistor(cell, res_x + k * (rs_w + RES_SPACE), res_y, rs_w, length,
+                                                  vertical=True))
+    cover(cell, res_x, res_y, res_x + 4 * rs_w + 3 * RES_SPACE, res_y + p_len + 2 * HEAD)
 
-    # zero-leg switches of the N gate, leg B first
-    print("ctle: zero-leg switches")
-    lower = mos_row(cell, "nfet_01v8", 14.0, -10.6, 3.0, 0.15, 6, "top", ["ZSEL1"] * 4 + ["ZSEL0"] * 2)
-    rail = tap(cell, "p", 13.5, -11.7, 18.85, -11.25)
-    extend(cell, lower, [0, 1, 3, 5, 7, 8], rail[3] - 0.1)
-    via(cell, 13.6, middle(rail)[1], "met1", "met2")
-    via(cell, 13.6, middle(long["a"])[1], "met1", "met2")
-    wire(cell, "met2", 13.6, middle(rail)[1], 13.6, middle(long["a"])[1])
-    sbn = bus(cell, lower, [2, 4], -9.3, -8.95)
-    san = bus(cell, lower, [6], -9.3, -8.95)
-    rect(cell, "met2", san[0], san[1], 19.75, san[3])
+    # short the dummies and tie their bottom heads to VSS under the column
+    floor = res_y - 0.8
+    for heads in found["dummy"]:
+        rect(cell, "met1", heads["a"][0], heads["a"][1], heads["a"][2], heads["b"][3])
+    for heads in found["dummy"] + [found[srcn][0]]:
+        rect(cell, "met1", heads["a"][0], floor, heads["a"][2], heads["a"][3])
+    rect(cell, "met1", found["dummy"][0]["a"][0], floor - 0.4, found["dummy"][1]["a"][2] + 1.4, floor)
+    rect(cell, "met1", found["dummy"][1]["a"][2] + 0.8, floor - 0.4, found["dummy"][1]["a"][2] + 1.4, rail_top)
 
-    # zero-leg switches of the P gate, leg B first
-    upper = mos_row(cell, "nfet_01v8", 24.0, 14.5, 3.0, 0.15, 18, "bottom", ["ZSEL1"] * 12 + ["ZSEL0"] * 6)
-    tap(cell, "p", 23.5, 18.15, tie[2], 18.6)
-    extend(cell, upper, [0] + list(range(1, 20, 2)) + [20], 18.25)
-    sbp = bus(cell, upper, list(range(2, 13, 2)), 15.0, 15.35)
-    sap = bus(cell, upper, [14, 16, 18], 15.0, 15.35)
+    # run source ends to the LF source buses, and the vddi end round the far left
+    head_n, head_p, vddi_end = found[srcn][0]["b"], found[srcp][0]["b"], found[srcp][0]["a"]
+    via1(cell, *middle(head_n))
+    line(cell, middle(head_n)[0], source_n[2], middle(source_n)[1])
+    via1(cell, *middle(head_p))
+    rect(cell, "met2", middle(head_p)[0] - 0.15, middle(head_p)[1], middle(head_p)[0] + 0.15, source_p[3])
+    rect(cell, "met2", middle(head_p)[0] - 0.15, source_p[1], source_p[2], source_p[3])
+    via1(cell, *middle(vddi_end))
+    outside = res_x - 1.0
+    line(cell, outside, middle(vddi_end)[0], middle(vddi_end)[1])
+    rect(cell, "met2", outside - 0.15, middle(vddi_end)[1], outside + 0.15, middle(vddi_tap)[1] + 0.15)
+    line(cell, outside, vddi_tap[2], middle(vddi_tap)[1])
 
-    # leg capacitors
-    print("ctle: leg capacitors")
-    plate_bn, top_bn = mim(cell, 2.0, -26.7, 14.7)
-    plate_an, top_an = mim(cell, 18.7, -26.7, 14.7)
-    plate_dec, top_dec = mim(cell, 35.84, -24.0, 12.0)
-    plate_bp, top_bp = mim(cell, 2.0, 19.5, 26.94)
-    plate_ap, top_ap = mim(cell, 30.94, 19.5, 26.94)
+    # place clamps, enable and bit inverters, gates on the select lines
+    print("ctle: logic")
+    logic_x = right + 2.4
+    order_n = [name for name in logic_n if parts[name].nodes[0] in (biasn, biasp)]
+    order_n += [name for name in logic_n if name not in order_n]
+    n_size = {finger(parts[name]) for name in logic_n}
+    p_size = {finger(parts[name]) for name in logic_p}
+    if len(n_size) != 1 or len(p_size) != 1:
+        raise ValueError("ctle: the logic devices of each kind must share one size")
+    (ln_w, ln_l, _), (lp_w, lp_l, _) = n_size.pop(), p_size.pop()
+    spread = 1.2
+    logic_low = mos_row(cell, "nfet_01v8", logic_x, 0.0, ln_w, ln_l, [0] + [1] * len(order_n) + [0], "bottom",
+                        [parts[name].nodes[1] for name in order_n], gap=spread)
+    outputs = {parts[name].nodes[0]: logic_low.strips[3 + 2 * k] for k, name in enumerate(order_n)}
+    inverters = logic_p
+    p_x = logic_low.diff[2] + 2.0
+    logic_high = mos_row(cell, "pfet_01v8", p_x, 0.0, lp_w, lp_l, [0] + [1] * len(inverters) + [0], "bottom",
+                         [parts[name].nodes[1] for name in inverters], gap=spread)
+    for row in (logic_low, logic_high):
+        for group, bar in row.gates:
+            stub(cell, bar, low[group])
 
-    # switch drains down or up to the bottom plates
-    for x, bus_box, plate in ((15.5, sbn, plate_bn), (19.5, san, plate_an), (26.0, sbp, plate_bp), (32.5, sap, plate_ap)):
-        y = middle(bus_box)[1]
-        via(cell, x, y, "met2", "met3")
-        edge = plate[3] - 0.1 if plate[3] < y else plate[1] + 0.1
-        wire(cell, "met3", x, y, x, edge)
+    # join logic outputs on met2 over the rows
+    names = [enb] + bits
+    level = {net: logic_high.diff[3] + 0.5 + k * LINE for k, net in enumerate(names)}
+    risers = logic_high.diff[2] + 1.5
+    columns_x = {net: risers + k * RISER for k, net in enumerate([vdd, vss] + names)}
+    for net in names:
+        low_strip = outputs[net]
+        high_strip = logic_high.strips[3 + 2 * [parts[name].nodes[0] for name in inverters].index(net)]
+        for box in (low_strip, high_strip):
+            rect(cell, "met1", box[0], box[1], box[2], level[net] + 0.13)
+            via1(cell, (box[0] + box[2]) / 2, level[net])
+        line(cell, low_strip[0], columns_x[net] + 0.15, level[net])
 
-    # decoupling capacitor to ground and the replica
-    via(cell, 45.5, middle(vss)[1], "met1", "met3")
-    wire(cell, "met3", 45.5, middle(vss)[1], 45.5, plate_dec[3] - 0.1)
-    wire(cell, "met4", bias_n[0], bias_n[1], bias_n[0], top_dec[3] - 0.2)
+    # run clamp drains up to the bias lines
+    for net, y in ((biasn, bias_n_y), (biasp, bias_p_y)):
+        box = outputs[net]
+        rect(cell, "met1", box[0], box[1], box[2], y + 0.13)
+        via1(cell, (box[0] + box[2]) / 2, y)
+        line(cell, min(bar[0] for bar in bias_bars) if net == biasn else riser, (box[0] + box[2]) / 2, y)
 
-    # zero-leg top plates, each on its own path
-    print("ctle: zero-leg routes")
-    for name, turn, top in (("zbn", -8.6, top_bn), ("zan", -9.4, top_an), ("zbp", 18.9, top_bp), ("zap", 18.9, top_ap)):
-        x, y = ends[name]
-        centre = middle(top)[0]
-        edge = top[3] - 0.2 if top[3] < y else top[1] + 0.2
-        wire(cell, "met4", x, y, x, turn)
-        wire(cell, "met4", x, turn, centre, turn)
-        wire(cell, "met4", centre, turn, centre, edge)
+    # tie logic sources to VSS over the NMOS row and down its dummies, and to VDD up to a tap
+    low_sources = [2 + 2 * k for k in range(len(order_n))] + [0, 1, 2 * len(order_n) + 2, 2 * len(order_n) + 3]
+    bus(cell, logic_low, low_sources, 0.3, ln_w - 0.3)
+    extend(cell, logic_low, [0, 1, 2 * len(order_n) + 2, 2 * len(order_n) + 3], rail_top)
+    high_sources = [2 + 2 * k for k in range(len(inverters))] + [0, 1, 2 * len(inverters) + 2, 2 * len(inverters) + 3]
+    logic_tap = tap(cell, "n", logic_high.diff[0] - 0.3, max(level.values()) + 0.6, columns_x[vdd] + 0.5,
+                    max(level.values()) + 1.2)
+    extend(cell, logic_high, high_sources, logic_tap[1])
+    rect(cell, "nwell", logic_high.diff[0] - 0.48, -0.38, columns_x[vdd] + 0.68, logic_tap[3] + 0.18)
 
-    # zero-select lines
-    print("ctle: zero-select lines")
-    for row, net, x_out in ((lower, "ZSEL1", 10.0), (lower, "ZSEL0", 19.1), (upper, "ZSEL1", 22.6), (upper, "ZSEL0", 34.7)):
-        bar = dict(row.gates)[net]
-        rect(cell, "met1", min(bar[0], x_out - 0.25), bar[1], max(bar[2], x_out + 0.25), bar[3])
-        via(cell, x_out, middle(bar)[1], "met1", "met4")
-    low_bar, high_bar = -7.265, 14.165
-    wire(cell, "met4", 10.0, low_bar, 10.0, high_bar)
-    wire(cell, "met4", 10.0, high_bar, 22.6, high_bar)
-    wire(cell, "met4", 19.1, low_bar, 10.8, low_bar)
-    wire(cell, "met4", 10.8, low_bar, 10.8, 13.4)
-    wire(cell, "met4", 10.8, 13.4, 34.7, 13.4)
-    wire(cell, "met4", 34.7, 13.4, 34.7, high_bar)
-    label(cell, "ZSEL1", "met4", 10.0, 0.0)
-    label(cell, "ZSEL0", "met4", 10.8, 0.0)
+    # extend the VSS rail under everything and the lines to the risers
+    rail_left = found["dummy"][1]["a"][2] + 0.8
+    vss_rail = tap(cell, "p", rail_left, rail_top - rail_height, columns_x[names[-1]] + 0.5, rail_top)
+    for net, y in low.items():
+        line(cell, min(bar[0] for _, bar in n_switch.gates) - 0.1, columns_x.get(net, logic_high.diff[2]) + 0.15, y)
+    for net, y in high.items():
+        line(cell, min(bar[0] for _, bar in p_switch.gates) - 0.1, columns_x[net] + 0.15, y)
+    label(cell, vss, "met1", rail_left + 1.0, middle(vss_rail)[1])
+    for net in peaks + [en]:
+        label(cell, net, "met2", logic_high.diff[2] - 0.2, low[net])
+
+    # place headers over the vddi tap and the vddh rail, gates joined
+    print("ctle: headers")
+    head_y = vddh_rail[3] + 1.65
+    lf_head = parts["xhead"]
+    lh_w, lh_l, lh_count = finger(lf_head)
+    small = mos_row(cell, lf_head.model, lf_high.diff[0], head_y, lh_w, lh_l, [0, lh_count, 0], "bottom")
+    large = mos_row(cell, parts["xhead_hp"].model, right - row_length(head_l, [0, head_count, 0]), head_y, head_w,
+                    head_l, [0, head_count, 0], "bottom", strip=head_strip)
+    ceiling = max(small.diff[3], large.diff[3]) + CLEAR
+    vdd_rail = tap(cell, "n", small.diff[0] - 0.3, ceiling, columns_x[vdd] + 0.5, ceiling + rail_height)
+    for row in (small, large):
+        rect(cell, "nwell", row.diff[0] - 0.48, head_y - 0.18, row.diff[2] + 0.48, vdd_rail[3] + 0.18)
+    label(cell, vdd, "met1", small.diff[0] + 0.3, middle(vdd_rail)[1])
+    for row, count_here, rail in ((small, lh_count, vddi_tap), (large, head_count, vddh_rail)):
+        outer = [0, 1, count_here + 3, count_here + 4]
+        supply = [2 + 2 * k for k in range((count_here + 2) // 2)]
+        drains_here = [3 + 2 * k for k in range((count_here + 1) // 2)]
+        extend(cell, row, outer + supply, vdd_rail[1])
+        plate_box = bus(cell, row, drains_here, head_y + 0.4, head_y + min(3.4, row.diff[3] - head_y - 0.4))
+        rect(cell, "met2", plate_box[0], rail[1], plate_box[2], plate_box[3])
+        cuts(cell, "via", plate_box[0] + 0.085, rail[1] + 0.085, plate_box[2] - 0.085, rail[3] - 0.085, 0.15, 0.17)
+    rect(cell, "met1", small.gate[0], small.gate[1], columns_x[enb] + 0.25, small.gate[3])
+    rect(cell, "met1", large.gate[0], large.gate[1], columns_x[enb] + 0.25, large.gate[3])
+
+    # run risers on met3 beside the logic
+    print("ctle: risers")
+    ends_y = {vdd: (low[vdd], middle(vdd_rail)[1]), vss: (middle(vss_rail)[1], high[vss]),
+              enb: (low[enb], middle(large.gate)[1])}
+    for net in bits:
+        ends_y[net] = (level[net], high[net])
+    for net, (y0, y1) in ends_y.items():
+        x = columns_x[net]
+        rect(cell, "met3", x - 0.15, y0 - 0.25, x + 0.15, y1 + 0.25)
+    via(cell, columns_x[vdd], low[vdd], "met2", "met3")
+    via(cell, columns_x[vdd], middle(logic_tap)[1], "met1", "met3")
+    via(cell, columns_x[vdd], middle(vdd_rail)[1], "met1", "met3")
+    via(cell, columns_x[vss], middle(vss_rail)[1], "met1", "met3")
+    via(cell, columns_x[vss], high[vss], "met2", "met3")
+    via(cell, columns_x[enb], low[enb], "met2", "met3")
+    via(cell, columns_x[enb], level[enb], "met2", "met3")
+    via(cell, columns_x[enb], middle(large.gate)[1], "met1", "met3")
+    for net in bits:
+        via(cell, columns_x[net], level[net], "met2", "met3")
+        via(cell, columns_x[net], high[net], "met2", "met3")
+
+    # place the decoupling capacitor under the quarter rows, biasn on its top plate
+    print("ctle: decoupling capacitor")
+    dec_side = snap(decoupling.params["w"])
+    dec_x = snap((n_switch.diff[0] + right) / 2 - dec_side / 2)
+    dec_y = snap(vss_rail[1] - 1.5 - dec_side)
+    dec_plate, dec_top = mim(cell, dec_x, dec_y, dec_side)
+    rect(cell, "met3", dec_x + 1.0, dec_plate[3] - 0.1, dec_x + 1.6, vss_rail[1] + 0.3)
+    via(cell, dec_x + 1.3, middle(vss_rail)[1], "met1", "met3")
+    drop = right + 1.2
+    via(cell, drop, bias_n_y, "met2", "met4")
+    wire(cell, "met4", drop, bias_n_y, drop, dec_top[3] - 0.2)
+    wire(cell, "met4", drop, dec_top[3] - 0.2, middle(dec_top)[0], dec_top[3] - 0.2)
     return cell
 
 
@@ -863,7 +1101,7 @@ def main():
         written[name] = args.out / f"{name}.gds"
         library.write_gds(written[name])
     library = gdstk.Library()
-    draw_ctle(library)
+    ctle(library)
     written["ctle"] = args.out / "ctle.gds"
     library.write_gds(written["ctle"])
     for path in written.values():
