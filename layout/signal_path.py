@@ -883,7 +883,9 @@ def ctle(library):
     centre = (n_y + n_w + p_y) / 2
     plate, top = mim(cell, 0.0, snap(centre - side / 2), side)
     wire(cell, "met4", middle(v1_via)[0], channel, middle(top)[0], channel)
-    label(cell, v1, "met4", middle(top)[0], channel)
+    if channel - 0.15 < top[1]:
+        rect(cell, "met4", top[0], channel - 0.15, top[2], top[3])
+    label(cell, v1, "met4", middle(top)[0], middle(top)[1])
     tab = rect(cell, "met3", plate[2] - 0.1, gate_y - 0.25, plate[2] + 0.5, gate_y + 0.25)
     via(cell, tab[2] - 0.25, gate_y, "met2", "met3")
     line(cell, tab[2] - 0.25, max(bar[2] for bar in gate_bars), gate_y)
@@ -893,9 +895,11 @@ def ctle(library):
     riser = side + 1.6
     rb_w, rb_l = gate_bias.params["w"], gate_bias.params["l"]
     rb_y = source_n[1] - 0.3 - rb_w
-    rb = resistor(cell, riser - HEAD - rb_l - 1.0, rb_y, rb_w, rb_l)
+    rb_x = riser - HEAD - rb_l - 1.0
+    rb = resistor(cell, rb_x, rb_y, rb_w, rb_l)
     low_end = via(cell, *middle(rb["a"]), "met1", "met3")
     rect(cell, "met3", low_end[0], low_end[1], low_end[2], plate[1] + 0.3)
+    rect(cell, "met3", min(low_end[0], plate[0]), plate[1], max(low_end[2], plate[0] + 0.5), plate[1] + 0.3)
     high_end = via(cell, riser, middle(rb["b"])[1], "met1", "met3")
     rect(cell, "met3", riser - 0.15, high_end[1], riser + 0.15, bias_p_y + 0.25)
     via(cell, riser, bias_p_y, "met2", "met3")
@@ -906,7 +910,7 @@ def ctle(library):
     if parts["xrs_n"].params["w"] != rs_w:
         raise ValueError("ctle: the degeneration pair must share one width")
     n_len, p_len = parts["xrs_n"].params["l"], parts["xrs_p"].params["l"]
-    res_x = -1.5 - 4 * rs_w - 3 * RES_SPACE
+    res_x = min(plate[0], rb_x - 0.2) - 1.3 - 4 * rs_w - 3 * RES_SPACE
     res_y = snap(middle(source_n)[1] - HEAD - n_len - 1.0)
     stack = [("dummy", p_len), (srcp, p_len), (srcn, n_len), ("dummy", n_len)]
     found = {}
