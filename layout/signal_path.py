@@ -664,7 +664,7 @@ def ctle(library):
     parts = devices("ctle")
     lf_n, lf_p = parts["xlf_n"], parts["xlf_p"]
     outp, v1, srcn, vss = lf_n.nodes
-    srcp, vddi = lf_p.nodes[2:]
+    srcp = lf_p.nodes[2]
     coupling, decoupling, gate_bias = parts["xcc"], parts["xcdec"], parts["xrb"]
     gp = coupling.nodes[1]
     vdd = parts["xhead"].nodes[2]
@@ -741,7 +741,7 @@ def ctle(library):
     n_w, n_l, _ = size["n"]
     p_w, p_l, _ = size["p"]
     ns_w, ns_l, _ = size["n_switch"]
-    ps_w, ps_l, _ = size["p_switch"]
+    ps_l = size["p_switch"][1]
     pitch = max(2 * length + 3 * SD for length in (n_l, p_l, ns_l, ps_l)) + BREAK
     lf_w, lf_l, lf_count = finger(lf_n)
     lfp_w, lfp_l, _ = finger(lf_p)
