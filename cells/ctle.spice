@@ -28,7 +28,7 @@ xrs_p vddi srcp VSS sky130_fd_pr__res_high_po w=0.69 l=16.19
 * HP bias replicas, quarter fingers with their rail switches held on
 * The HP fingers are quarters of the unit finger (0.5/0.15 and 1.5/0.35 um), which trip about 15 mV above
 * the unit. Each replica is the same quarter with the same switches, so it biases the fingers at their own
-* trip point, and a finger switched on or off moves no current into OUTP.
+* trip point, and switching a finger on or off moves little current into OUTP.
 * NMOS bias, four quarters
 xrep_nn0 biasn biasn snn0 VSS sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xrsw_nn0 snn0 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
