@@ -108,16 +108,18 @@ def slowest(times):
 def wake_with_burst(front_end):
     """Wake-up of the front end that receives the burst, judged before the burst starts.
 
-    Where it has not settled by then, the first settled instant after the burst is taken.
+    The averaged supply current reaches half a window into the burst, so the judgement ends a whole window
+    before it. Where the front end has not settled by then, the first settled instant after the burst is
+    taken.
     """
     at = EN_RISE + WAKE_AFTER
     target = front_end.values(at)
     try:
-        return settling(front_end, EN_RISE, target, BURST_START)
+        return settling(front_end, EN_RISE, target, BURST_START - CURRENT_WINDOW)
     except measure.MeasureError:
-        after = front_end.window(BURST_END, at)
-        return {name: BURST_END - EN_RISE + value
-                for name, value in settling(after, BURST_END, target, at).items()}
+        after = front_end.window(BURST_END + CURRENT_WINDOW, at)
+        start = after.time[0]
+        return {name: start - EN_RISE + value for name, value in settling(after, start, target, at).items()}
 
 
 def report(name, times):

@@ -79,6 +79,29 @@ def test_front_end_file_without_v1_fails(tmp_path):
         post_burst.FrontEnd(tmp_path / "code32.txt", with_v1=True)
 
 
+def test_wake_with_burst_ignores_the_burst_current_and_falls_back_after_it(tmp_path, monkeypatch):
+    time = np.arange(0, 500e-9, 20e-12)
+    monkeypatch.setattr(post_burst, "EN_RISE", 10e-9)
+    monkeypatch.setattr(post_burst, "WAKE_AFTER", 480e-9)
+    monkeypatch.setattr(post_burst, "BURST_START", 200e-9)
+    monkeypatch.setattr(post_burst, "BURST_END", 300e-9)
+    outp = 0.9 + 0.1 * np.exp(-np.clip(time - 10e-9, 0, None) / 10e-9)
+    outn = np.full(time.shape, 0.9)
+    # The burst adds 2% to the supply current from its first instant, which a centred average would see
+    # before the burst starts.
+    current = 3.6e-3 * (1 + 0.02 * ((time >= 200e-9) & (time < 300e-9)))
+    path = tmp_path / "main.txt"
+    np.savetxt(path, np.column_stack([time, outp, time, outn, time, current]))
+    name, value = post_burst.slowest(post_burst.wake_with_burst(post_burst.FrontEnd(path)))
+    assert value == pytest.approx(10e-9 * np.log(0.1 / 0.015), abs=0.1e-9)
+
+    # A front end still outside the band at the burst is judged from the end of the burst on.
+    outp = 0.9 + 0.1 * np.exp(-np.clip(time - 10e-9, 0, None) / 120e-9)
+    np.savetxt(path, np.column_stack([time, outp, time, outn, time, current]))
+    name, value = post_burst.slowest(post_burst.wake_with_burst(post_burst.FrontEnd(path)))
+    assert value == pytest.approx(300e-9 + post_burst.CURRENT_WINDOW - 10e-9, abs=0.1e-9)
+
+
 STORED = {"done_rise_ns": "1820", "done_before": "1", "done_sleep": "1", "code_before": "29",
           "code_sleep": "29", "code_wake": "29"}
 
