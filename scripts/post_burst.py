@@ -117,7 +117,7 @@ def wake_with_burst(front_end):
     try:
         return settling(front_end, EN_RISE, target, BURST_START - CURRENT_WINDOW)
     except measure.MeasureError:
-        after = front_end.window(BURST_END + CURRENT_WINDOW, at)
+        after = front_end.window(BURST_END + CURRENT_WINDOW, front_end.time[-1])
         start = after.time[0]
         return {name: start - EN_RISE + value for name, value in settling(after, start, target, at).items()}
 
