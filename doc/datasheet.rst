@@ -20,12 +20,13 @@ Block diagram
             +-----+------+                    +---^--------^---+            (always on)
                   |                               |  RC    |  RC
  PD 250 fF  -->  IN --[first_stage]-- V1 --[ctle]-- OUTP --[final_stage]-- OUTN
- pad 100 fF            Rf1 ~ 9 k          ZSEL[1:0]    |      Rf2 ~ 2 k       |
+ pad 100 fF            Rf1 ~ 9 k          PEAK[2:0]    |      Rf2 ~ 2 k       |
                                                        +---- OUTP/OUTN to the next stage
 
 The first stage is a shunt-feedback inverter designed for about a third of the final bandwidth, so that
-its feedback resistor is large and its noise low. The CTLE restores the bandwidth with a high-passed
-inverter in parallel with a degenerated low-frequency transconductor, and its zero is set by ZSEL. The
+its feedback resistor is large and its noise low. The CTLE restores the bandwidth with high-passed
+inverter fingers in parallel with a degenerated low-frequency transconductor, and PEAK sets how many
+fingers are on, from a flat response to 8 dB of boost at 600 MHz. The
 final stage is a shunt-feedback inverter, and the output is taken across its input (OUTP) and output
 (OUTN). A 6-bit current DAC at IN cancels the input offset, set by a successive-approximation search
 (``offset_search``) from a comparator on the output.
@@ -66,9 +67,9 @@ The analog front end is the subcircuit ``armwake`` in ``cells/armwake.spice``, a
    * - CODE0 to CODE5
      - input
      - Offset DAC code from offset_search. IN receives (32 - code) units of 1 uA.
-   * - ZSEL0, ZSEL1
+   * - PEAK0 to PEAK2
      - input
-     - CTLE zero setting, code 1 (ZSEL0 high, ZSEL1 low) nominal.
+     - CTLE peaking code, 0 (flat) to 7 (steepest), code 5 nominal. It may change with EN high.
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V, and ground. VSS taps the substrate.
@@ -87,7 +88,7 @@ The analog front end is the subcircuit ``armwake`` in ``cells/armwake.spice``, a
      - Asynchronous reset, active low. In reset the code is 32 and CAL is low.
    * - en
      - input
-     - The front end's EN.
+     - The front end's EN, at any phase of clk. It passes a two-flop synchroniser.
    * - cmp
      - input
      - From the comparator.
@@ -137,7 +138,7 @@ high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Typ is tt, and Min and
 greatest over the three corners, unless a corner is named. "Extracted" means that the first stage, CTLE
 and final stage were simulated from their capacitance-only extraction and the offset DAC and comparator
 from their schematics, with junction areas and estimated wire loads. The offsets are over 8 fixed-seed
-mismatch samples at each corner. ZSEL is at code 1.
+mismatch samples at each corner. PEAK is at code 5.
 
 .. list-table::
    :header-rows: 1
@@ -265,22 +266,32 @@ Start-up, calibration, sleep and wake-up
 
 Power-on calibration runs once, in the dark, because the line card grants no burst during it.
 
-1. Ramp VDD with rst_n low. Hold rst_n low for at least 200 ns after VDD is within its range, with EN
-   high, IREF at 40 uA and CLK running. In reset the code is 32 and CAL is low, and the front end
-   settles to that state within 6.6 ns of the end of the ramp (``burst`` bench).
-2. Release rst_n between clock edges. On the first rising edge the logic raises CAL and holds code 32
-   for 8 cycles while the comparator settles. Each of the six bits is then tried for four cycles, from
-   the MSB, and kept when CMP is high. A last trial at code 0 tells a trim of 0 from an offset beyond
-   the range. DONE rises on the 37th edge (1.48 us at 25 MHz), CAL falls and the comparator switches
-   off. The search must end within 64 cycles, so you can allow 2.56 us.
-3. To sleep, pull EN low. Every analog block switches off through its header, and IREF may stop with
-   it. CLK may keep running: the logic gates its own clock while EN is low or DONE is high, and the code
-   is held.
-4. To wake, raise EN and start IREF. The front end is back within 15 mV and 1% of its supply current
-   within 49.1 ns at the slowest corner, so a burst may start 100 ns after EN.
+1. Bring up VDD with rst_n low. Hold rst_n low for at least 200 ns after VDD is within its range, with
+   EN high, IREF at 40 uA and CLK running. In reset the code is 32 and CAL is low, and the front end
+   settles to that state within STARTUP_MAX ns of a 10 ns supply step (``burst`` bench).
+2. Release rst_n between clock edges. Counting from the first rising edge after the release, the logic
+   raises CAL on edge 3 and holds code 32 while the comparator settles. From edge 15 each of the six bits
+   is tried for four cycles, from the MSB, and kept when CMP is high. A last trial at code 0, read on
+   edge 39, tells a trim of 0 from an offset beyond the range. DONE rises and CAL falls on edge 41
+   (1.64 us at 25 MHz), and the comparator switches off. The search must end within 64 cycles, so you can
+   allow 2.56 us.
+3. To sleep, pull EN low, at any phase of CLK. Every analog block switches off through its header, and
+   IREF may stop with it. CLK may keep running: the logic stops its own clock once DONE is high, and the
+   code is held.
+4. To wake, raise EN and start IREF. The stored code is on CODE at once, and the front end is back within
+   15 mV (each output and their difference) and 1% of its supply current within WAKE_MAX ns at the
+   slowest corner, after 300 ns or 5 us of sleep, so a burst may start 100 ns after EN.
 
-If EN falls before DONE, the search stops and starts again from code 32 when EN returns. rst_n low at
-any time returns the code to 32 and clears DONE and ``clipped``.
+EN passes a two-flop synchroniser, so an EN edge at any phase either lets the search finish with its code
+or restarts it. If EN falls before edge 39, the search returns to code 32 with CAL low on the third edge
+and starts again when EN returns. Hold EN low for more than one clock period: a shorter low pulse
+switches the comparator off without the logic seeing it. rst_n low at any time returns the code to 32
+and clears DONE and ``clipped``.
+
+You may change PEAK at any time, with EN high too: switching fingers at their rails moves no charge, and
+the outputs are back within 15 mV within 1 ns (``peak_change`` bench, every corner), well inside the
+25.7 ns of a 32-bit guard time between bursts. The residual offset moves by up to 3.7 mV from the default
+code to either end, because the trim is made at the code in use during calibration.
 
 .. list-table:: Timing
    :header-rows: 1
@@ -299,8 +310,12 @@ any time returns the code to 32 and clears DONE and ``clipped``.
      -
    * - Search, from the release of rst_n to DONE
      -
-     - 37 cycles
+     - 41 cycles
      - 64 cycles
+   * - EN low
+     - 1 CLK period
+     -
+     -
    * - IREF start after EN rises
      -
      -
@@ -309,44 +324,84 @@ any time returns the code to 32 and clears DONE and ``clipped``.
      - 100 ns
      -
      -
+   * - PEAK change to settled outputs, EN high
+     -
+     -
+     - 1 ns (simulated)
 
-Zero setting
-------------
+Peaking setting
+---------------
 
-ZSEL[1:0] switches zero legs onto the CTLE's high-passed gates. ZSEL0 adds one leg and ZSEL1 a leg of
-twice its conductance, so a higher code gives less boost. Code 1 is the setting that every row of this
-datasheet is measured at. The ``ac`` bench at each code (``make zsel-sweep``, signal path extracted):
+PEAK[2:0] switches high-passed inverter fingers of the CTLE on at their supply rails: PEAK0 one, PEAK1
+two and PEAK2 four, beside three that are always on. A higher code gives more boost. Code 5 is the
+setting that every other row of this datasheet is measured at, and it holds 600 MHz at every corner and
+every crossed corner that was run. The lower codes flatten the response at tt and ss_cold for a
+photodiode or a following stage that needs less peaking. The ``peaking`` bench at each code (``make
+peaking-sweep``, signal path extracted) gives:
 
 .. list-table::
    :header-rows: 1
 
    * - Code
+     - CTLE boost at 600 MHz, tt
      - Bandwidth, tt
      - Peaking, tt
      - Bandwidth, ss_cold
      - Peaking, ss_cold
    * - 0
-     - 1201 MHz
-     - 5.2 dB
-     - 1085 MHz
-     - 6.4 dB
-   * - 1 (nominal)
-     - 1042 MHz
-     - 2.0 dB
-     - 952 MHz
-     - 3.6 dB
+     - 3.4 dB
+     - 550 MHz
+     - 0 dB
+     - 686 MHz
+     - 0.25 dB
+   * - 1
+     - 4.4 dB
+     - 679 MHz
+     - 0 dB
+     - 785 MHz
+     - 0.68 dB
    * - 2
-     - 831 MHz
-     - 1.4 dB
-     - 810 MHz
-     - 2.3 dB
+     - 5.2 dB
+     - 811 MHz
+     - 0.06 dB
+     - 883 MHz
+     - 1.18 dB
    * - 3
-     - 665 MHz
-     - 0.8 dB
-     - 710 MHz
-     - 1.4 dB
+     - 6.0 dB
+     - 938 MHz
+     - 0.45 dB
+     - 977 MHz
+     - 1.71 dB
+   * - 4
+     - 6.7 dB
+     - 1054 MHz
+     - 0.94 dB
+     - 1065 MHz
+     - 2.23 dB
+   * - 5 (nominal)
+     - 7.3 dB
+     - 1161 MHz
+     - 1.45 dB
+     - 1148 MHz
+     - 2.74 dB
+   * - 6
+     - 7.9 dB
+     - 1262 MHz
+     - 1.96 dB
+     - 1224 MHz
+     - 3.23 dB
+   * - 7
+     - 8.4 dB
+     - 1347 MHz
+     - 2.45 dB
+     - 1294 MHz
+     - 3.70 dB
 
-The transimpedance does not change with the code (71.2 dBOhm at tt).
+The transimpedance does not change with the code by more than 0.1 dB (71.0 dBOhm at tt), and the gain at
+50 MHz stays within 0.26 dB of the 1 MHz level at every code. At ff_hot (``peaking`` bench, extracted)
+the bandwidth runs from 352 MHz
+at code 0 to 1070 MHz at code 7, with 869 MHz at code 5. At the nominal code the response rises 1.4 dB
+at tt and 2.7 dB at ss_cold above its 1 MHz level below 300 MHz.
 
 Sensitivity estimate
 --------------------
@@ -390,7 +445,7 @@ The curves are drawn by ``scripts/plot_datasheet.py`` (``make datasheet-plots``)
 (``make burst plots``), all with the signal path extracted and the DAC and comparator from their
 schematics.
 
-Transimpedance against frequency, ZSEL code 1:
+Transimpedance against frequency, PEAK code 5:
 
 .. image:: datasheet_transimpedance.png
 

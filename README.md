@@ -8,7 +8,9 @@ comparator on the output. The search keeps its code through power-down, so the f
 15 mV and 1% of its supply current well inside the 100 ns between the grant and the burst.
 
 The first stage is designed for about a third of the final bandwidth, so that its feedback resistor can
-be large and its noise low, and a CTLE restores the bandwidth.
+be large and its noise low, and a CTLE restores the bandwidth. Its boost is set by PEAK[2:0] in eight
+steps of under 1 dB, from a flat response to 8 dB at 600 MHz, and it may change between two bursts with
+EN high.
 
 ```
              IREF  CODE[5:0]                       CLK  CAL
@@ -18,7 +20,7 @@ be large and its noise low, and a CTLE restores the bandwidth.
             +-----+------+                    +---^--------^---+            (SystemVerilog, always on)
                   |                               |  RC    |  RC
  PD 250 fF  -->  IN --[first_stage]-- V1 --[ctle]-- OUTP --[final_stage]-- OUTN
- pad 100 fF            Rf1 ~ 9 k          ZSEL[1:0]    |      Rf2 ~ 2 k       |
+ pad 100 fF            Rf1 ~ 9 k          PEAK[2:0]    |      Rf2 ~ 2 k       |
                                                        +---- OUTP/OUTN to the next stage (50 fF each)
 ```
 
@@ -71,7 +73,7 @@ nothing. The four planted faults were caught:
 | The search keeps a trial bit on the inverted comparator sense | logic_bench |
 
 The datasheet, `doc/datasheet.rst`, gives the operating sequence, the pins, the electrical table over the
-corners, the ZSEL settings, the sensitivity estimate and the main curves.
+corners, the peaking settings, the sensitivity estimate and the main curves.
 
 The first burst after wake-up at tt, from `make burst` and `make plots`, with the copies of the front end
 that hold codes 0 and 63 drawn on the same EN edges (signal path extracted):
@@ -93,14 +95,15 @@ sleep, wake-up and a PRBS7 burst 100 ns after EN, with the signal path extracted
     python3 -m pip install -r requirements.txt && make burst
 
 Run the tests, as CI does (builds the logic and the layout, runs the measurement tests, then `signoff
-run` on `signoff/signal_path.toml` and `signoff/armwake.toml` and prints the pending list):
+run` on every configuration in `signoff/`, `armwake` and `signal_path`, and prints the pending list):
 
     python3 -m pip install -r requirements.txt && make check
 
 Other targets: `make layout` (GDS of the three signal-path cells in `build/gds/`), `make layout-plot`
 (writes `doc/signal_path_layout.png`), `make tables` (gm/ID tables), `make first-stage`, `make
 final-stage`, `make ctle-boost`, `make dac-restart`, `make comparator-offset` (block benches at three
-corners), `make zsel-sweep` (the `ac` bench at ss_cold and tt for every ZSEL code), `make crossings`
+corners), `make peaking-sweep` (the `peaking` bench at ss_cold and tt and the `peak_change` bench at three
+corners), `make tcoil-study` (the kit's inductor at the input, at tt), `make crossings`
 (block benches and the `ac` bench at six crossed corners), `make cal-mismatch` (32 mismatch seeds at
 each corner), `make model-records` (PRBS15 bursts through the model and the sensitivity estimate, into
 `tables/model_records.csv`) and `make datasheet-plots` (the datasheet's curves). Their last results are
@@ -139,5 +142,6 @@ start it earlier.
 | `scripts/` | gm/ID table generator, light-source generator, the command benches (burst, model, logic, flow), measurement code, post scripts, the logic's netlist writer and the plot generators |
 | `tables/` | Generated gm/ID tables and the model's long records |
 | `tests/` | Measurement tests, their generated cases, and the planted faults |
-| `signoff/` | The configurations (`armwake`, `signal_path`, and `crossings` for the crossed corners), the copies of the locked limits, and the pending list |
+| `signoff/` | The configurations that CI signs off (`armwake`, `signal_path`), the copies of the locked limits, and the pending list |
+| `sweeps/` | Configurations of the make targets outside CI: `crossings` for the crossed corners and `tcoil` for the input-inductor study |
 | `doc/` | The datasheet, design notes, the design review table, and the plots |
