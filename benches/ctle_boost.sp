@@ -1,5 +1,4 @@
 CTLE boost in the receive chain
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/first_stage.spice
 .include ../cells/ctle.spice
 .include ../cells/final_stage.spice

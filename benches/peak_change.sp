@@ -1,5 +1,4 @@
 Peaking setting changed with EN high
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
 .param vdd=1.8 code=32
 

@@ -1,5 +1,4 @@
 Peaking range: the whole chain at every setting
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/armwake.spice
 .param vdd=1.8 code=32
 

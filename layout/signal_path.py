@@ -1080,7 +1080,9 @@ view.save_image(png, 1400, 560)
 
 
 def render(gds, png):
-    lyp = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+    if not os.environ.get("PDK_ROOT"):
+        sys.exit("signal_path: PDK_ROOT is not set, so the kit's layer properties cannot be found")
+    lyp = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
     try:
         import klayout.lay  # noqa: F401
         python = sys.executable
