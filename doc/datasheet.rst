@@ -421,17 +421,17 @@ photodiode at 1310 nm). The eye is an estimate from the Verilog-A model, fitted 
      - OMA for 1e-12
      - PRBS15 eye on the model
    * - tt
-     - 194.6 nA
-     - 3.04 uW (-25.2 dBm)
-     - 85.3%
+     - 206.7 nA
+     - 3.23 uW (-24.9 dBm)
+     - 90.5%
    * - ss_cold
-     - 177.7 nA
-     - 2.78 uW (-25.6 dBm)
-     - 79.3%
+     - 183.5 nA
+     - 2.87 uW (-25.4 dBm)
+     - 84.6%
    * - ff_hot
-     - 198.0 nA
-     - 3.10 uW (-25.1 dBm)
-     - 86.6%
+     - 224.7 nA
+     - 3.51 uW (-24.5 dBm)
+     - 98.1%
 
 The model is linear, so its eye is wider than the transistors' eye at 50 uA, where the CTLE's
 low-frequency transconductor starts to compress (77.2% at tt and 64.5% at ss_cold on the ``eye``

@@ -6,7 +6,7 @@
 module armwake(IN, OUTP, OUTN, EN, VDD, VSS);
     inout IN, OUTP, OUTN, EN, VDD, VSS;
     electrical IN, OUTP, OUTN, EN, VDD, VSS;
-    electrical first_rate, first_pair, first, ctle_doublet, ctle_boost, ctle, swing_rate, swing, bias;
+    electrical first_rate, first_pair, first, ctle_low, ctle_boost, ctle, swing_rate, swing, bias;
 
     // first stage
     parameter real first_transimpedance_ohm = 8.66e3 from (0:inf);
@@ -17,8 +17,8 @@ module armwake(IN, OUTP, OUTN, EN, VDD, VSS);
 
     // CTLE
     parameter real ctle_transconductance_s = 225e-6 from (0:inf);
-    parameter real ctle_doublet_zero_hz = 25e6 from (0:inf);
-    parameter real ctle_doublet_pole_hz = 29e6 from (0:inf);
+    parameter real ctle_low_zero_hz = 210e6 from (0:inf);
+    parameter real ctle_low_pole_hz = 690e6 from (0:inf);
     parameter real ctle_zero_hz = 235e6 from (0:inf);
     parameter real ctle_pole_hz = 575e6 from (0:inf);
     parameter real ctle_second_zero_hz = 1.2e9 from (0:inf);
@@ -72,10 +72,10 @@ module armwake(IN, OUTP, OUTN, EN, VDD, VSS);
                     - V(first_pair) - ddt(V(first_pair)) / (`M_TWO_PI * first_zero_hz);
 
         // CTLE, three zero and pole sections
-        I(ctle_doublet) <+ V(ctle_doublet) + ddt(V(ctle_doublet)) / (`M_TWO_PI * ctle_doublet_pole_hz)
-                           - V(first) - ddt(V(first)) / (`M_TWO_PI * ctle_doublet_zero_hz);
+        I(ctle_low) <+ V(ctle_low) + ddt(V(ctle_low)) / (`M_TWO_PI * ctle_low_pole_hz)
+                           - V(first) - ddt(V(first)) / (`M_TWO_PI * ctle_low_zero_hz);
         I(ctle_boost) <+ V(ctle_boost) + ddt(V(ctle_boost)) / (`M_TWO_PI * ctle_pole_hz)
-                         - V(ctle_doublet) - ddt(V(ctle_doublet)) / (`M_TWO_PI * ctle_zero_hz);
+                         - V(ctle_low) - ddt(V(ctle_low)) / (`M_TWO_PI * ctle_zero_hz);
         I(ctle) <+ V(ctle) + ddt(V(ctle)) / (`M_TWO_PI * ctle_second_pole_hz)
                    - V(ctle_boost) - ddt(V(ctle_boost)) / (`M_TWO_PI * ctle_second_zero_hz);
         ctle_current = ctle_transconductance_s * V(ctle);

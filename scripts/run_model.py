@@ -49,7 +49,7 @@ QUIET_UV = 1.0
 # parameters of model/armwake.va, in the order of the card
 CARD = [
     "first_transimpedance_ohm", "first_pole_hz", "first_pole_q", "first_zero_hz", "first_far_pole_hz",
-    "ctle_transconductance_s", "ctle_doublet_zero_hz", "ctle_doublet_pole_hz", "ctle_zero_hz", "ctle_pole_hz",
+    "ctle_transconductance_s", "ctle_low_zero_hz", "ctle_low_pole_hz", "ctle_zero_hz", "ctle_pole_hz",
     "ctle_second_zero_hz", "ctle_second_pole_hz",
     "final_transimpedance_ohm", "final_pole_hz", "final_pole_q", "outp_swing_share",
     "input_bias_v", "input_offset_a", "output_common_mode_v",
@@ -386,7 +386,7 @@ def fit_blocks(folder, logs):
     ctle = fit_response(freq_ctle, -chain / final_stage, zeros=3, poles=3)
     parameters["ctle_transconductance_s"] = ctle["gain"]
     # Sections are named in ascending order, and the product does not depend on how zeros pair with poles.
-    sections = ("ctle_doublet", "ctle", "ctle_second")
+    sections = ("ctle_low", "ctle", "ctle_second")
     for section, zero, pole in zip(sections, ctle["zeros"], ctle["poles"]):
         parameters[f"{section}_zero_hz"] = zero
         parameters[f"{section}_pole_hz"] = pole

@@ -181,8 +181,8 @@ def test_bench_fails_outside_signoff(tmp_path, monkeypatch):
 
 PARAMETERS = {
     "first_transimpedance_ohm": 8660, "first_pole_hz": 537e6, "first_pole_q": 0.48, "first_zero_hz": 1.45e9,
-    "first_far_pole_hz": 2.94e9, "ctle_transconductance_s": 225e-6, "ctle_doublet_zero_hz": 25e6,
-    "ctle_doublet_pole_hz": 28.5e6, "ctle_zero_hz": 235e6, "ctle_pole_hz": 575e6, "ctle_second_zero_hz": 1.2e9,
+    "first_far_pole_hz": 2.94e9, "ctle_transconductance_s": 225e-6, "ctle_low_zero_hz": 25e6,
+    "ctle_low_pole_hz": 28.5e6, "ctle_zero_hz": 235e6, "ctle_pole_hz": 575e6, "ctle_second_zero_hz": 1.2e9,
     "ctle_second_pole_hz": 1.96e9, "final_transimpedance_ohm": 1867, "final_pole_hz": 3.16e9,
     "final_pole_q": 0.79, "outp_swing_share": 0.124, "input_bias_v": 0.88, "input_offset_a": -1.8e-6,
     "output_common_mode_v": 0.88, "supply_current_a": 3.65e-3, "wake_tau_s": 7.9e-9,
@@ -212,8 +212,8 @@ def test_model_follows_its_equations(tmp_path):
     expected = (run_model.response(freq, p["first_transimpedance_ohm"], [p["first_zero_hz"]],
                                    [p["first_far_pole_hz"]], (p["first_pole_hz"], p["first_pole_q"]))
                 * run_model.response(freq, p["ctle_transconductance_s"],
-                                     [p["ctle_doublet_zero_hz"], p["ctle_zero_hz"], p["ctle_second_zero_hz"]],
-                                     [p["ctle_doublet_pole_hz"], p["ctle_pole_hz"], p["ctle_second_pole_hz"]])
+                                     [p["ctle_low_zero_hz"], p["ctle_zero_hz"], p["ctle_second_zero_hz"]],
+                                     [p["ctle_low_pole_hz"], p["ctle_pole_hz"], p["ctle_second_pole_hz"]])
                 * run_model.response(freq, p["final_transimpedance_ohm"],
                                      pair=(p["final_pole_hz"], p["final_pole_q"])))
     # The 1 Ohm virtual ground and 350 fF at IN add a pole near 450 GHz.
