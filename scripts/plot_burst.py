@@ -11,6 +11,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import light_source  # noqa: E402
 import post_burst  # noqa: E402
 
+# the end-code copies are drawn from 100 ns before their EN falls
+SHOWN_FROM = 0.5e-6
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
@@ -30,15 +33,16 @@ def main():
 
     # Draw the end codes on the searched front end's time axis, with their first wake aligned.
     shift = post_burst.EN_RISE - post_burst.SHORT_SLEEP_EN_RISE
-    traces = [("searched code", main_end.time, main_end)]
+    traces = [("searched code", main_end.time, main_end.diff, main_end.current)]
     for code in (0, 63):
         front_end = post_burst.FrontEnd(folder / f"code{code}.txt")
-        inside = front_end.time + shift <= main_end.time[-1]
-        traces.append((f"code {code}", front_end.time[inside] + shift, front_end))
-    for label, axis, front_end in traces:
-        count = len(axis)
-        top.plot(axis * 1e6, front_end.diff[:count] * 1e3, linewidth=0.8, label=label)
-        middle.plot(axis * 1e6, front_end.current[:count] * 1e3, linewidth=0.8)
+        # Their own power-up is left out, so that only the sleep and the wake share the axis.
+        inside = (front_end.time >= SHOWN_FROM) & (front_end.time + shift <= main_end.time[-1])
+        traces.append((f"code {code}", front_end.time[inside] + shift, front_end.diff[inside],
+                       front_end.current[inside]))
+    for label, axis, diff, current in traces:
+        top.plot(axis * 1e6, diff * 1e3, linewidth=0.8, label=label)
+        middle.plot(axis * 1e6, current * 1e3, linewidth=0.8)
     top.set_ylim(-150, 250)
     top.set_ylabel("OUTP - OUTN (mV)")
     top.legend(loc="upper left", fontsize=8)
