@@ -14,7 +14,8 @@ build: build/rtl/offset_search.vvp build/model/armwake.osdi build/logic/search_l
 LAYOUT_CELLS := first_stage ctle final_stage signal_path
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
-$(LAYOUT_CELLS:%=build/gds/%.gds) &: layout/signal_path.py
+# The script takes every size from the cell netlists.
+$(LAYOUT_CELLS:%=build/gds/%.gds) &: layout/signal_path.py cells/first_stage.spice cells/ctle.spice cells/final_stage.spice
 	$(PYTHON) layout/signal_path.py --out build/gds
 
 layout-plot: layout

@@ -41,13 +41,14 @@ the peaking range, the gain modes and the input clamp.
    * - 4
      - A 7 dB shortfall of CTLE boost leaves the bandwidth at 440 to 560 MHz.
      - Risks bandwidth at tt and ss_cold
-     - At least 7 dB of boost at 600 MHz on ZSEL code 1 at tt, and 5.7 dB at every corner.
+     - At least 7 dB of boost at 600 MHz at the nominal setting at tt, and 5.7 dB at every corner.
      - ``ac`` bandwidth row at every corner, ``ctle_boost`` block bench
    * - 5
      - ZSEL switches at the mid-rail gate nodes have no overdrive at ss_cold, so the zero moves with corner.
      - Breaks bandwidth at ss_cold for all but one code
-     - Each zero step is a res_high_po leg and a MIM capacitor to VSS, switched by an NMOS at its VSS end.
-     - ``make zsel-sweep`` (``ac`` at ss_cold and tt for every code), row at code 1
+     - Each zero step was a res_high_po leg and a MIM capacitor to VSS, switched by an NMOS at its VSS end.
+     - Replaced by the peaking range of 21, whose switches sit at the supply rails: ``make
+       peaking-sweep`` and the peaking rows
    * - 6
      - The capacitance at IN exceeds the plan, so the first pole drops and amplifier noise rises.
      - Minor
