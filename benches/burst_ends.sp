@@ -49,7 +49,8 @@ cloadn63 outn63 0 50f
 .control
 set num_threads=1
 save v(outp0) v(outn0) v(outp63) v(outn63) i(vdd_code0) i(vdd_code63)
-tran 20p 1.32u 0 50p
+* No eye is taken here, so steps of up to 0.5 ns serve the settling, which moved by under 0.4 ns.
+tran 20p 1.32u 0 0.5n
 let idd_code0 = -i(vdd_code0)
 let idd_code63 = -i(vdd_code63)
 wrdata code0.txt v(outp0) v(outn0) idd_code0

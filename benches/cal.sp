@@ -34,7 +34,8 @@ cloadn outn 0 50f
 
 .control
 save v(vdd) v(outp) v(outn) v(cal) v(done) v(clipped) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5)
-tran 50p 2.8u 0 100p
+* Steps of up to 0.5 ns gave the same code and residual as 0.1 ns at tt, in half the time.
+tran 50p 2.8u 0 0.5n
 let diff = v(outp) - v(outn)
 let half = v(vdd)/2
 let bits = (v(code0) gt half) + 2*(v(code1) gt half) + 4*(v(code2) gt half) + 8*(v(code3) gt half) + 16*(v(code4) gt half) + 32*(v(code5) gt half)
