@@ -151,115 +151,124 @@ mismatch samples at each corner. PEAK is at code 5.
      - Bench
      - View
    * - Transimpedance, midband
-     - 69.9
+     - 69.6
+     - 71.0
      - 71.2
-     - 71.4
      - dBOhm
      - ``ac``
      - extracted
    * - -3 dB bandwidth
-     - 739
-     - 1042
-     - 1042
+     - 869
+     - 1161
+     - 1161
      - MHz
      - ``ac``
      - extracted
    * - Group-delay deviation to 600 MHz, half of peak to peak
-     - 289
-     - 468
-     - 713
+     - 32
+     - 136
+     - 234
      - ps
      - ``ac``
      - extracted
    * - Input-referred noise, to 1 GHz
-     - 177.7
-     - 194.6
-     - 198.0
+     - 183.5
+     - 206.7
+     - 224.7
      - nA rms
      - ``noise``
      - extracted
    * - Eye opening, 50 uA pp, PRBS7
-     - 64.5
-     - 77.2
-     - 91.3
+     - 63.1
+     - 76.6
+     - 95.3
      - % of swing
      - ``eye``
      - extracted
    * - Residual output offset after trim
-     - 0.35
+     - 0.01
      -
-     - 6.3
+     - 5.8
      - mV
      - ``cal``, 8 samples a corner
      - extracted, logic co-simulated
    * - Output offset before trim
-     - 0.75
+     - 1.4
      -
-     - 46.7
+     - 45.0
      - mV
      - ``cal``, 8 samples a corner
      - extracted
-   * - Wake-up from EN, to 15 mV and 1% of supply current
-     - 40.1
-     - 42.8
-     - 49.1
+   * - Wake-up from EN, to 15 mV on each output and 1% of supply current
+     - 40.5
+     - 43.3
+     - 48.9
      - ns
      - ``burst``
      - extracted, logic co-simulated
-   * - Start-up after the supply ramp, to 15 mV and 1%
-     - 2.3
-     - 3.4
-     - 6.6
+   * - Start-up after a 10 ns supply step, to 15 mV and 1%
+     - 33.3
+     - 36.2
+     - 41.3
      - ns
      - ``burst``
      - extracted
    * - Eye of the first burst after wake-up, every bit
-     - 64.0
-     - 77.4
-     - 91.2
+     - 61.7
+     - 75.9
+     - 94.9
      - % of swing
      - ``burst``
      - extracted, logic co-simulated
    * - Phase margin, first stage
-     - 72.7
-     - 84.8
-     - 91.6
+     - 78.7
+     - 87.8
+     - 93.2
      - deg
      - ``loop``
      - extracted
    * - Phase margin, final stage
-     - 58.3
-     - 68.5
-     - 79.6
+     - 58.8
+     - 69.5
+     - 81.2
      - deg
      - ``loop``
      - extracted
+   * - Settling after a PEAK change with EN high
+     - 0.73
+     - 0.92
+     - 0.92
+     - ns
+     - ``peak_change``
+     - extracted
    * - Active power
      -
-     - 6.58
-     - 13.3 (ff_hot)
+     - 7.17
+     - 14.6 (ff_hot)
      - mW
      - ``power``
      - extracted, logic as kit transistors
    * - Power-down current, CLK running
      -
-     - 0.23
-     - 0.29 (ff_hot)
+     - 0.66
+     - 1.04 (ff_hot)
      - uA
      - ``power``
      - extracted, logic as kit transistors
    * - Model bandwidth error against the transistors
-     - 0.30
-     - 0.30
+     - 0.04
+     - 0.82
      - 1.47
      - %
      - ``model``
      - model against extracted
 
-The group-delay deviation is a goal of 50 ps that the design misses. The search logic's testbench and
-reset test report no failure and no unknown output, and the routed logic has no violation, 25.5 ns of
-setup slack and 0.10 ns of hold slack over the slow and fast corners with a 5% derate (``logic`` and
-``flow`` benches).
+The group-delay deviation is a goal of 50 ps that the design misses. The search logic's testbench, run on
+the RTL and on the synthesised cells, and its reset test report no failure and no unknown output, and
+the routed logic has no violation, 25.8 ns of setup slack and 0.097 ns of hold slack over the slow and
+fast corners with a 5% derate (``logic`` and ``flow`` benches). The active power at ff_hot and the
+power-down current at tt come from ``signoff sim signoff/armwake.toml power --corner ff_hot,tt`` on the
+same circuit, outside the run of the README, whose rows hold them at one corner each.
 
 Start-up, calibration, sleep and wake-up
 ----------------------------------------
@@ -268,7 +277,7 @@ Power-on calibration runs once, in the dark, because the line card grants no bur
 
 1. Bring up VDD with rst_n low. Hold rst_n low for at least 200 ns after VDD is within its range, with
    EN high, IREF at 40 uA and CLK running. In reset the code is 32 and CAL is low, and the front end
-   settles to that state within STARTUP_MAX ns of a 10 ns supply step (``burst`` bench).
+   settles to that state within 41.3 ns of a 10 ns supply step (``burst`` bench).
 2. Release rst_n between clock edges. Counting from the first rising edge after the release, the logic
    raises CAL on edge 3 and holds code 32 while the comparator settles. From edge 15 each of the six bits
    is tried for four cycles, from the MSB, and kept when CMP is high. A last trial at code 0, read on
@@ -279,7 +288,7 @@ Power-on calibration runs once, in the dark, because the line card grants no bur
    IREF may stop with it. CLK may keep running: the logic stops its own clock once DONE is high, and the
    code is held.
 4. To wake, raise EN and start IREF. The stored code is on CODE at once, and the front end is back within
-   15 mV (each output and their difference) and 1% of its supply current within WAKE_MAX ns at the
+   15 mV (each output and their difference) and 1% of its supply current within 48.9 ns at the
    slowest corner, after 300 ns or 5 us of sleep, so a burst may start 100 ns after EN.
 
 EN passes a two-flop synchroniser, so an EN edge at any phase either lets the search finish with its code

@@ -26,50 +26,68 @@ EN high.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-20, which ran `signoff run
-signoff/signal_path.toml` and `signoff run signoff/armwake.toml`; the whole of `.ci/run` took 24 minutes
-on 8 cores. The three
-signal-path cells were simulated from their extracted layout (capacitance only) and the offset DAC and
-comparator from their schematics, with junction areas and estimated wire loads. signoff's own table calls
-such a mixed netlist "schematic". The worst value is over the corners tt, ss_cold (ss, 1.62 V, -40 C, high
-R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and for the offset over 8 fixed-seed mismatch samples
-at each.
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-20, which ran `signoff run`
+on `signoff/armwake.toml` and `signoff/signal_path.toml`; the whole of `.ci/run` took 17 minutes
+on 8 cores. The three signal-path cells were simulated from their extracted layout (capacitance only) and
+the offset DAC and comparator from their schematics, with junction areas and estimated wire loads.
+signoff's own table calls such a mixed netlist "schematic". The worst value is over the corners tt,
+ss_cold (ss, 1.62 V, -40 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C), and for the offset
+over 8 fixed-seed mismatch samples at each. The peaking setting is code 5.
 
 | Row | Limit | Worst | Range | Bench |
 |---|---|---|---|---|
-| Transimpedance | at least 66 dBOhm | 69.9 dBOhm (ff_hot) | 69.9 to 71.4 | `ac` |
-| -3 dB bandwidth | at least 600 MHz | 739 MHz (ff_hot) | 739 to 1042 | `ac` |
-| -3 dB bandwidth of the drawn signal path alone | at least 600 MHz | 763 MHz (ff_hot) | 763 to 1059 | `signal_path_ac`, all three cells extracted |
-| Group-delay deviation to 600 MHz (stretch) | at most 50 ps | 713 ps (ss_cold), missed | 289 to 713 | `ac` |
-| Input-referred noise to 1 GHz | at most 350 nA | 198 nA (ff_hot) | 178 to 198 | `noise` |
-| Eye opening, 50 uA pp PRBS7 at 1.25 Gb/s, tt | at least 50% | 77.2% | | `eye` |
-| Eye opening, every corner | at least 50% | 64.5% (ss_cold) | 64.5 to 91.3 | `eye` |
-| Residual offset after trim | at most 15 mV | 6.3 mV (tt) | 0.35 to 6.3 | `cal`, logic co-simulated |
-| Offset before trim (reported) | | 46.7 mV largest | 0.75 to 46.7 | `cal` |
-| Wake-up with the stored code (searched, 0 and 63) | at most 100 ns | 49.1 ns (ss_cold) | 40.1 to 49.1 | `burst` |
-| Start-up after the supply ramp | at most 100 ns | 6.6 ns (ss_cold) | 2.3 to 6.6 | `burst` |
-| First burst eye, every bit, tt | at least 50% | 77.4% | | `burst`, logic co-simulated |
-| First burst eye, every corner | at least 50% | 64.0% (ss_cold) | 64.0 to 91.2 | `burst`, logic co-simulated |
-| First-stage loop phase margin | at least 45 deg | 72.7 deg (ss_cold) | 72.7 to 91.6 | `loop` |
-| Final-stage loop phase margin | at least 45 deg | 58.3 deg (ss_cold) | 58.3 to 79.6 | `loop` |
-| Active power, tt | at most 20 mW | 6.58 mW | | `power`, search logic as kit transistors |
-| Power-down current, ff_hot, CLK running | at most 5 uA | 0.29 uA | | `power`, search logic as kit transistors |
-| Model bandwidth error against the transistors | at most 10% | 1.47% (ff_hot) | 0.30 to 1.47 | `model` |
-| Logic testbench failures | 0 | 0 | | `logic`, Icarus |
+| Transimpedance | at least 66 dBOhm | 69.6 dBOhm (ff_hot) | 69.6 to 71.2 | `ac` |
+| -3 dB bandwidth | at least 600 MHz | 869 MHz (ff_hot) | 869 to 1161 | `ac` |
+| -3 dB bandwidth of the drawn signal path alone | at least 600 MHz | 894 MHz (ff_hot) | 894 to 1183 | `signal_path_ac`, all three cells extracted |
+| Group-delay deviation to 600 MHz (stretch) | at most 50 ps | 234 ps (ss_cold), missed | 32 to 234 | `ac` |
+| Input-referred noise to 1 GHz | at most 350 nA | 225 nA (ff_hot) | 183 to 225 | `noise` |
+| Eye opening, 50 uA pp PRBS7 at 1.25 Gb/s, tt | at least 50% | 76.6% | | `eye` |
+| Eye opening, every corner | at least 50% | 63.1% (ss_cold) | 63.1 to 95.3 | `eye` |
+| Residual offset after trim | at most 15 mV | 5.8 mV (ss_cold) | 0.01 to 5.8 | `cal`, logic co-simulated |
+| Offset before trim (reported) | | 45.0 mV largest | 1.4 to 45.0 | `cal` |
+| Wake-up with the stored code (searched, codes 0, 32 and 63, and code 32 after 5 us of sleep) | at most 100 ns | 48.9 ns (ss_cold) | 40.5 to 48.9 | `burst` |
+| Start-up after a 10 ns supply step | at most 100 ns | 41.3 ns (ss_cold) | 33.3 to 41.3 | `burst` |
+| First burst eye, every bit, tt | at least 50% | 75.9% | | `burst`, logic co-simulated |
+| First burst eye, every corner | at least 50% | 61.7% (ss_cold) | 61.7 to 94.9 | `burst`, logic co-simulated |
+| First-stage loop phase margin | at least 45 deg | 78.7 deg (ss_cold) | 78.7 to 93.2 | `loop` |
+| Final-stage loop phase margin | at least 45 deg | 58.8 deg (ss_cold) | 58.8 to 81.2 | `loop` |
+| Active power, tt | at most 20 mW | 7.17 mW | | `power`, search logic as kit transistors |
+| Power-down current, ff_hot, CLK running | at most 5 uA | 1.04 uA | | `power`, search logic as kit transistors |
+| Model bandwidth error against the transistors | at most 10% | 1.47% (ff_hot) | 0.04 to 1.47 | `model` |
+| Logic testbench failures, RTL and synthesised cells | 0 | 0 | | `logic`, Icarus |
 | Unknown outputs after reset | 0 | 0 | | `logic`, Icarus |
 | Routing violations of the search logic | 0 | 0 | | `flow`, sky130hd |
-| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 25.5 ns | | `flow` |
+| Setup slack, slow and fast corners, 5% derate | at least 0 ns | 25.8 ns | | `flow` |
 | Hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.097 ns | | `flow` |
 
-The drawn cells have no DRC error in KLayout's deck or Magic's full rules, and LVS matches. Both runs
-end in `SIGNOFF PASS`. The group-delay row is a stretch goal that the design misses, and it gates
-nothing. The four planted faults were caught:
+The project's own rows, beside the locked ones, on the same run:
+
+| Row | Limit | Worst | Range | Bench |
+|---|---|---|---|---|
+| Peaking at code 0 | at most 0.5 dB | 0.25 dB (ss_cold) | 0 to 0.25 | `peaking` |
+| CTLE boost at 600 MHz, code 7 | at least 6 dB | 7.54 dB (ff_hot) | 7.54 to 8.40 | `peaking` |
+| Largest boost step between codes | at most 1 dB | 0.92 dB (tt) | 0.85 to 0.92 | `peaking` |
+| Smallest boost step between codes | at least 0.1 dB | 0.51 dB (ss_cold) | 0.51 to 0.53 | `peaking` |
+| Gain change from 1 to 50 MHz, every code | at most 0.3 dB | 0.26 dB (ss_cold) | 0.17 to 0.26 | `peaking` |
+| Departure from the 1 MHz level up to 300 MHz, code 5 | at most 1 dB | 2.66 dB (ss_cold), missed, pending | 0.25 to 2.66 | `peaking` |
+| Settling after a peaking change with EN high | at most 25.7 ns | 0.92 ns (tt) | 0.73 to 0.92 | `peak_change` |
+| Noise of Rf1 against a resistor's, EN low | 0.9 to 1.1 | 0.992 | 0.992 to 0.993 | `noise` |
+| DONE at the end of the offset bench | 1 | 1 | | `cal`, 8 samples a corner |
+| `clipped` at the end of the offset bench | 0 | 0 | | `cal`, 8 samples a corner |
+
+The drawn cells have no DRC error in KLayout's deck or Magic's full rules, and LVS matches.
+`signoff/signal_path.toml` ends in `SIGNOFF PASS`. `signoff/armwake.toml` ends in `SIGNOFF OPEN`: every
+locked row is met, and the one row that fails, the project's own departure from the 1 MHz level at code 5,
+is on `signoff/pending`. The first stage is 1.7 times faster at ss_cold than at ff_hot, so a boost that
+holds 600 MHz at ff_hot peaks the chain at ss_cold; the design notes record three attempts. The
+group-delay row is a stretch goal that the design misses, and it gates nothing. The four planted faults
+were caught:
 
 | Fault | Row that fails |
 |---|---|
 | The comparator's bias switch is driven by the inverted enable | power_down |
-| The CTLE's coupling capacitors are written and drawn at a tenth of their area | bandwidth |
-| The first stage's feedback resistor is drawn at the minimum width | core_bandwidth |
+| The CTLE's coupling capacitor is written at a tenth of its area, and the drawn cell follows | bandwidth |
+| The first stage's feedback resistor is drawn as eight series segments, which LVS passes | core_bandwidth |
 | The search keeps a trial bit on the inverted comparator sense | logic_bench |
 
 The datasheet, `doc/datasheet.rst`, gives the operating sequence, the pins, the electrical table over the
@@ -113,8 +131,8 @@ recorded in `doc/design_notes.rst` and `doc/datasheet.rst`.
 
 The front end needs 40 uA into IREF whenever EN is high. The benches feed it as a line card's mirror
 would, a current source with 1 MOhm and 1 pF in parallel that starts when EN rises and reaches 40 uA
-5 ns later, and wake-up is then at most 49 ns (ss_cold). IREF can follow EN, so the line card need not
-start it earlier.
+5 ns later, and wake-up is then at most 49 ns (ss_cold). IREF can follow EN, so the line card
+need not start it earlier.
 
 ## Tools
 
@@ -139,7 +157,7 @@ start it earlier.
 | `model/` | `armwake.va`, the Verilog-A model |
 | `flow/` | The flow script, its configuration and constraints, the kit's clock gate, and the timing script |
 | `benches/` | One ngspice deck a bench, and the generated PRBS7 light sources |
-| `scripts/` | gm/ID table generator, light-source generator, the command benches (burst, model, logic, flow), measurement code, post scripts, the logic's netlist writer and the plot generators |
+| `scripts/` | gm/ID table generator, light-source generator, the command benches (burst, model, logic, flow), measurement code, post scripts, the logic's netlist writer, the plot generators and the bench time table |
 | `tables/` | Generated gm/ID tables and the model's long records |
 | `tests/` | Measurement tests, their generated cases, and the planted faults |
 | `signoff/` | The configurations that CI signs off (`armwake`, `signal_path`), the copies of the locked limits, and the pending list |
