@@ -407,8 +407,8 @@ peaking-sweep``, signal path extracted) gives:
      - 3.70 dB
 
 The transimpedance does not change with the code by more than 0.1 dB (71.0 dBOhm at tt), and the gain at
-50 MHz stays within 0.26 dB of the 1 MHz level at every code. At ff_hot (``peaking`` bench, extracted)
-the bandwidth runs from 352 MHz
+50 MHz stays within 0.26 dB of the 1 MHz level at every code. At ff_hot (``peaking`` bench in the run of
+the electrical table, extracted) the bandwidth runs from 352 MHz
 at code 0 to 1070 MHz at code 7, with 869 MHz at code 5. At the nominal code the response rises 1.4 dB
 at tt and 2.7 dB at ss_cold above its 1 MHz level below 300 MHz.
 
@@ -443,7 +443,7 @@ photodiode at 1310 nm). The eye is an estimate from the Verilog-A model, fitted 
      - 98.1%
 
 The model is linear, so its eye is wider than the transistors' eye at 50 uA, where the CTLE's
-low-frequency transconductor starts to compress (77.2% at tt and 64.5% at ss_cold on the ``eye``
+low-frequency transconductor starts to compress (76.6% at tt and 63.1% at ss_cold on the ``eye``
 bench). The estimate leaves out the photodiode's dark current and the noise of the following stage.
 
 Curves

@@ -189,8 +189,8 @@ the peaking range, the gain modes and the input clamp.
      - Wake-up is set by the DAC's bias line and the CTLE's replica node, 49 ns against about 16 ns in the
        best burst-mode receivers.
      - Slower than the field
-     - The new CTLE has no leg capacitors on its bias nodes. A low-impedance IREF input and a precharge are
-       later work.
+     - The new CTLE has no leg capacitors; its one bias capacitor, 1 pF on the NMOS bias, charges through
+       four replica quarters. A low-impedance IREF input and a precharge are later work.
      - Later work, ``burst`` wake row
    * - 27
      - A 1 uA DAC step is 3.6 mV at the output, so the residual offset sits near the eye's edge at the
