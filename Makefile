@@ -6,7 +6,7 @@ SIM := signoff sim $(CONFIG)
 CORNERS := tt,ss_cold,ff_hot
 
 .PHONY: build layout layout-plot test check signoff burst plots datasheet-plots model-records tables cases light crossings input-range \
-	first-stage final-stage ctle-boost dac-restart outp-dac comparator-offset peaking-sweep cal-mismatch mode-mismatch tcoil-study
+	first-stage final-stage ctle-boost dac-restart outp-dac comparator-offset peaking-sweep cal-mismatch mode-mismatch tcoil-study photocurrent
 
 build: build/rtl/offset_search.vvp build/model/armwake.osdi build/logic/search_logic_cells.spice layout
 
@@ -110,6 +110,15 @@ crossings: layout
 		--corner $(CROSSINGS) -j 2
 	signoff sim sweeps/crossings.toml dac_restart --corner $(CROSSINGS) --at code=0,32,63 -j 2 \
 		--out build/signoff/crossings.dac
+
+# transimpedance with a DC photocurrent at IN: the eye signal's mean and the high mode's top at the three
+# corners, and the eye signal's mean at every crossing of supply and temperature
+SUPPLY_TEMPERATURE := $(shell sed -n 's/^name = "\(.*rc\)"$$/\1/p' sweeps/supply_temperature.toml | paste -sd, -)
+
+photocurrent: layout
+	$(SIM) ac --corner $(CORNERS) --at gain=0 --at iph=0,30u,55u -j 3 --out build/signoff/photocurrent
+	signoff sim sweeps/supply_temperature.toml ac --corner $(SUPPLY_TEMPERATURE) --at iph=0,30u -j 4 \
+		--out build/signoff/photocurrent.crossings
 
 # the kit's inductor between the pad and IN, against the plain input, at tt
 tcoil-study: layout

@@ -1,13 +1,13 @@
 Transimpedance, bandwidth and group delay
 .include ../cells/armwake.spice
-.param vdd=1.8 code=32
+.param vdd=1.8 code=32 iph=0
 
 vdd vdd 0 {vdd}
 ven en_src 0 {vdd}
 ren en_src en 1k
 
-* photodiode and pad
-iin 0 in dc 0 ac 1
+* photodiode and pad, iph the mean photocurrent
+iin 0 in dc {iph} ac 1
 cpd in 0 250f
 cpad in 0 100f
 

@@ -6,24 +6,32 @@
 xen_n enb EN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xen_p enb EN VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* LF header, 5 um for the 42 uA of the LF pair
-* Its drop matches the first and final stage headers, so the LF pair nulls its current with V1 at its trip
-* point. L is 0.18 um because a 0.15 um header leaks at ff_hot.
-xhead vddi enb VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.18 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* LF header, 11 um for the 90 uA of the LF PMOS
+* Its drop matches the first and final stage headers, so the LF current into OUTP stays near zero with V1 at
+* its trip point. L is 0.18 um because a 0.15 um header leaks at ff_hot.
+xhead vddi enb VDD VDD sky130_fd_pr__pfet_01v8 w=11 l=0.18 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
 
 * HP header, 14 um per unit finger of replica and HP current at the default setting
 * The replicas and the HP fingers share it, so the fingers stay balanced while the drop moves with the code.
 xhead_hp vddh enb VDD VDD sky130_fd_pr__pfet_01v8 w=70 l=0.18 nf=5 ad=12.18 as=12.18 pd=85.74 ps=85.74
 
-* LF transconductor, two unit fingers
-* Its degenerated gm times Rf2 sets the transimpedance.
-xlf_n OUTP V1 srcn VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
-xlf_p OUTP V1 srcp vddi sky130_fd_pr__pfet_01v8_lvt w=12 l=0.35 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* LF transconductor, three PMOS units and one NMOS unit
+* Its degenerated gm times Rf2 sets the transimpedance. The mean photocurrent pulls V1 down by Rf1 times the
+* mean, about 0.23 V at 30 uA, which turns an NMOS off at ss_cold, so the PMOS carries most of the gm and
+* keeps it as V1 falls.
+xlf_p OUTP V1 srcp vddi sky130_fd_pr__pfet_01v8_lvt w=18 l=0.35 nf=3 ad=3.48 as=3.48 pd=25.16 ps=25.16
+xlf_n OUTP V1 srcn VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* degeneration, 4.5 k and 8.2 k
-* The two values differ because they null the LF current into OUTP with V1 at its trip point.
-xrs_n srcn VSS VSS sky130_fd_pr__res_high_po w=0.69 l=8.323
-xrs_p vddi srcp VSS sky130_fd_pr__res_high_po w=0.69 l=16.19
+* LF sink, two NMOS units on biasn
+* It takes the rest of the PMOS current without gm from V1. biasn sits at the units' trip point, so the sink
+* tracks the PMOS over the corners.
+xlf_sink OUTP biasn srcsink VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* degeneration, 3.0 k, 14.7 k and 2.3 k
+* The values null the LF current into OUTP with V1 at its trip point.
+xrs_p vddi srcp VSS sky130_fd_pr__res_high_po w=0.69 l=5.3
+xrs_n srcn VSS VSS sky130_fd_pr__res_high_po w=0.69 l=30
+xrs_sink srcsink VSS VSS sky130_fd_pr__res_high_po w=0.69 l=3.7
 
 * HP bias replicas, quarter fingers with their rail switches held on
 * The HP fingers are quarters of the unit finger (0.5/0.15 and 1.5/0.35 um), which trip about 15 mV above

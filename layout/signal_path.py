@@ -583,10 +583,11 @@ def cover(cell, x0, y0, x1, y1):
     rect(cell, "npc", x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
 
 
-# HP and replica quarter current per um of NMOS width at ff_hot with every finger on (code 7), and the LF pair's.
-# An operating point of the front end (schematic) gives 0.123 and 0.018.
+# HP and replica quarter current per um of NMOS width at ff_hot with every finger on (code 7), and the LF
+# current per um of PMOS width with 55 uA of photocurrent at IN. An operating point of the front end
+# (schematic) gives 0.123 and 0.0122.
 QUARTER_DENSITY = 0.125
-LF_DENSITY = 0.02
+LF_DENSITY = 0.013
 
 ROW_GAP = 1.3  # between a quarter row and its switch row, where the dummy ties of both sit
 LINE = 0.6  # pitch of the lines beside a switch row and in the channel
@@ -604,13 +605,13 @@ class Column:
 
 
 def quarter_columns(parts, lf_n):
-    """Every HP finger and bias replica of the CTLE, in netlist order."""
+    """Every HP finger and bias replica of the CTLE, in netlist order: the NMOS of lf_n's kind not of the LF stage."""
     def switch(quarter):
         return next(name for name, part in parts.items() if part is not quarter and part.nodes[0] == quarter.nodes[2])
 
     columns = []
     for name, part in parts.items():
-        if part.model == lf_n.model and part is not lf_n:
+        if part.model == lf_n.model and not name.startswith("xlf"):
             partner = name.replace("_n", "_p", 1)
             columns.append(Column(name, switch(part), partner, switch(parts[partner]), part.nodes[0]))
     return columns
@@ -662,9 +663,9 @@ def ctle(library):
     row beside them. Both quarter rows turn their gate bars to one channel, where biasn, biasp and gp run.
     """
     parts = devices("ctle")
-    lf_n, lf_p = parts["xlf_n"], parts["xlf_p"]
+    lf_n, lf_sink, lf_p = parts["xlf_n"], parts["xlf_sink"], parts["xlf_p"]
     outp, v1, srcn, vss = lf_n.nodes
-    srcp = lf_p.nodes[2]
+    srcp, srcsink = lf_p.nodes[2], lf_sink.nodes[2]
     coupling, decoupling, gate_bias = parts["xcc"], parts["xcdec"], parts["xrb"]
     gp = coupling.nodes[1]
     vdd = parts["xhead"].nodes[2]
@@ -705,7 +706,7 @@ def ctle(library):
     # size metal for the current at ff_hot, every finger on
     quarter = QUARTER_DENSITY * size["n"][0]
     total = quarter * len(columns)
-    lf = LF_DENSITY * finger(lf_n)[0] * finger(lf_n)[2]
+    lf = LF_DENSITY * finger(lf_p)[0] * finger(lf_p)[2]
     head_w, head_l, head_count = finger(parts["xhead_hp"])
     head_strip = max(STRIP, needed(2 * total / head_count, "met1"))
     rail_height = max(0.8, needed(total + lf, "met1"))
@@ -743,8 +744,11 @@ def ctle(library):
     ns_w, ns_l, _ = size["n_switch"]
     ps_l = size["p_switch"][1]
     pitch = max(2 * length + 3 * SD for length in (n_l, p_l, ns_l, ps_l)) + BREAK
-    lf_w, lf_l, lf_count = finger(lf_n)
-    lfp_w, lfp_l, _ = finger(lf_p)
+    lf_w, lf_l, n_count = finger(lf_n)
+    lfp_w, lfp_l, lf_count = finger(lf_p)
+    if finger(lf_sink) != (lf_w, lf_l, lf_count - n_count) or lf_sink.nodes[1] != biasn:
+        raise ValueError("ctle: the LF sink must be fingers of the LF NMOS on biasn, one row with the LF NMOS as "
+                         "long as the LF PMOS")
     side = snap(coupling.params["w"])
     joint = side + 2.2
     lf_center = joint + 0.8 + max(length + 2 * SD + BREAK + (lf_count * length + (lf_count + 1) * SD) / 2
@@ -839,9 +843,19 @@ def ctle(library):
     print("ctle: LF pair")
     lf_island = lambda length: lf_count * length + (lf_count + 1) * SD
     n_bus = around(n_y + n_w / 2, trunk)
-    lf_drains, lf_sources = list(range(3, lf_count + 2, 2)), list(range(2, lf_count + 3, 2))
+    lf_drains, lf_sources = list(range(3, lf_count + 3, 2)), list(range(2, lf_count + 3, 2))
+
+    # Give the NMOS row's V1 fingers then its sink fingers, so that no source is shared between the two.
+    kinds = [srcn] * n_count + [srcsink] * (lf_count - n_count)
+    source_of = {}
+    for index in lf_sources:
+        found_here = {kinds[i] for i in (index - 3, index - 2) if 0 <= i < lf_count}
+        if len(found_here) != 1:
+            raise ValueError(f"ctle: LF NMOS source {index} is shared by the V1 and sink fingers")
+        source_of[index] = found_here.pop()
     lf_low = mos_row(cell, lf_n.model, lf_center - lf_island(lf_l) / 2 - BREAK - lf_l - 2 * SD, n_y + n_w - lf_w,
-                     lf_w, lf_l, [0, lf_count, 0], "top", partial=(lf_drains, *n_bus),
+                     lf_w, lf_l, [0, lf_count, 0], "top", [v1] * n_count + [biasn] * (lf_count - n_count),
+                     partial=(lf_drains, *n_bus),
                      confine=(n_y + n_w - max(trunk + 0.13, licon_column(2)), n_y + n_w))
     lf_high = mos_row(cell, lf_p.model, lf_center - lf_island(lfp_l) / 2 - BREAK - lfp_l - 2 * SD, p_y, lfp_w, lfp_l,
                       [0, lf_count, 0], "bottom", partial=(lf_drains, *p_bus), confine=p_contacts)
@@ -861,14 +875,25 @@ def ctle(library):
     label(cell, outp, "met3", joiner + trunk / 2, (n_bus[1] + p_bus[0]) / 2)
 
     # join LF sources on met2, dummies to VSS and vddi
+    # The sink's sources take a second bus under that of the V1 fingers.
+    sources_n = {net: [index for index in lf_sources if source_of[index] == net] for net in (srcn, srcsink)}
     source_window = (lf_low.diff[1] - 0.81, lf_low.diff[1] - 0.45)
-    source_n = bus(cell, reach(cell, lf_low, lf_sources, *source_window), lf_sources, *source_window)
+    source_n = bus(cell, reach(cell, lf_low, sources_n[srcn], *source_window), sources_n[srcn], *source_window)
+    source_window = (lf_low.diff[1] - 1.41, lf_low.diff[1] - 1.05)
+    source_sink = bus(cell, reach(cell, lf_low, sources_n[srcsink], *source_window), sources_n[srcsink],
+                      *source_window)
     extend(cell, lf_low, lf_ends, rail_top)
     source_window = (lf_high.diff[3] + 0.45, lf_high.diff[3] + 0.81)
     source_p = bus(cell, reach(cell, lf_high, lf_sources, *source_window), lf_sources, *source_window)
     vddi_tap = tap(cell, "n", lf_high.diff[0] - 0.3, source_p[3] + 0.45, lf_high.diff[2] + 0.3, source_p[3] + 1.05)
     extend(cell, lf_high, lf_ends, vddi_tap[1])
     rect(cell, "nwell", lf_high.diff[0] - 0.48, p_y - 0.18, lf_high.diff[2] + 0.48, vddi_tap[3] + 0.18)
+
+    # drop the sink's gate bar to the biasn line
+    for group, bar in lf_low.gates:
+        if group == biasn:
+            stub(cell, bar, bias_n_y)
+            bias_bars.append(bar)
 
     # join LF gates on the left, V1 up to met4
     left = joint
@@ -894,7 +919,7 @@ def ctle(library):
     # capacitor's bottom plate, as the kit requires of other met3.
     riser = side + 1.6
     rb_w, rb_l = gate_bias.params["w"], gate_bias.params["l"]
-    rb_y = source_n[1] - 0.3 - rb_w
+    rb_y = source_sink[1] - 0.3 - rb_w
     rb_x = riser - HEAD - rb_l - 1.0
     rb = resistor(cell, rb_x, rb_y, rb_w, rb_l)
     low_end = via(cell, *middle(rb["a"]), "met1", "met3")
@@ -904,34 +929,41 @@ def ctle(library):
     rect(cell, "met3", riser - 0.15, high_end[1], riser + 0.15, bias_p_y + 0.25)
     via(cell, riser, bias_p_y, "met2", "met3")
 
-    # place the degeneration pair on the far left, with a dummy of each length beside it
-    print("ctle: degeneration pair")
+    # Place the degeneration resistors on the far left, tops aligned, with a dummy of each outer length beside
+    # them.
+    print("ctle: degeneration resistors")
     rs_w = parts["xrs_p"].params["w"]
-    if parts["xrs_n"].params["w"] != rs_w:
-        raise ValueError("ctle: the degeneration pair must share one width")
-    n_len, p_len = parts["xrs_n"].params["l"], parts["xrs_p"].params["l"]
-    res_x = min(plate[0], rb_x - 0.2) - 1.3 - 4 * rs_w - 3 * RES_SPACE
-    res_y = snap(middle(source_n)[1] - HEAD - n_len - 1.0)
-    stack = [("dummy", p_len), (srcp, p_len), (srcn, n_len), ("dummy", n_len)]
+    if {parts[name].params["w"] for name in ("xrs_p", "xrs_sink", "xrs_n")} != {rs_w}:
+        raise ValueError("ctle: the degeneration resistors must share one width")
+    n_len, p_len, sink_len = (parts[name].params["l"] for name in ("xrs_n", "xrs_p", "xrs_sink"))
+    res_x = min(plate[0], rb_x - 0.2) - 1.3 - 5 * rs_w - 4 * RES_SPACE
+    res_top = snap(middle(source_n)[1] + 1.08)
+    stack = [("dummy", p_len), (srcp, p_len), (srcsink, sink_len), (srcn, n_len), ("dummy", n_len)]
     found = {}
     for k, (net, length) in enumerate(stack):
-        found.setdefault(net, []).append(resistor(cell, res_x + k * (rs_w + RES_SPACE), res_y, rs_w, length,
-                                                  vertical=True))
-    cover(cell, res_x, res_y, res_x + 4 * rs_w + 3 * RES_SPACE, res_y + p_len + 2 * HEAD)
+        found.setdefault(net, []).append(resistor(cell, res_x + k * (rs_w + RES_SPACE),
+                                                  snap(res_top - length - 2 * HEAD), rs_w, length, vertical=True))
+    res_y = snap(res_top - max(length for _, length in stack) - 2 * HEAD)
+    cover(cell, res_x, res_y, res_x + 5 * rs_w + 4 * RES_SPACE, res_top)
 
-    # short the dummies and tie their bottom heads to VSS under the column
+    # short the dummies and tie the VSS heads to a floor under the stack
     floor = res_y - 0.8
     for heads in found["dummy"]:
         rect(cell, "met1", heads["a"][0], heads["a"][1], heads["a"][2], heads["b"][3])
-    for heads in found["dummy"] + [found[srcn][0]]:
+    for heads in found["dummy"] + [found[srcn][0], found[srcsink][0]]:
         rect(cell, "met1", heads["a"][0], floor, heads["a"][2], heads["a"][3])
     rect(cell, "met1", found["dummy"][0]["a"][0], floor - 0.4, found["dummy"][1]["a"][2] + 1.4, floor)
     rect(cell, "met1", found["dummy"][1]["a"][2] + 0.8, floor - 0.4, found["dummy"][1]["a"][2] + 1.4, rail_top)
 
     # run source ends to the LF source buses, and the vddi end round the far left
-    head_n, head_p, vddi_end = found[srcn][0]["b"], found[srcp][0]["b"], found[srcp][0]["a"]
+    head_n, head_sink = found[srcn][0]["b"], found[srcsink][0]["b"]
+    head_p, vddi_end = found[srcp][0]["b"], found[srcp][0]["a"]
     via1(cell, *middle(head_n))
     line(cell, middle(head_n)[0], source_n[2], middle(source_n)[1])
+    via1(cell, *middle(head_sink))
+    rect(cell, "met2", middle(head_sink)[0] - 0.15, middle(source_sink)[1] - 0.15, middle(head_sink)[0] + 0.15,
+         middle(head_sink)[1])
+    line(cell, middle(head_sink)[0], source_sink[2], middle(source_sink)[1])
     via1(cell, *middle(head_p))
     rect(cell, "met2", middle(head_p)[0] - 0.15, middle(head_p)[1], middle(head_p)[0] + 0.15, source_p[3])
     rect(cell, "met2", middle(head_p)[0] - 0.15, source_p[1], source_p[2], source_p[3])
