@@ -124,13 +124,15 @@ photocurrent: layout
 tcoil-study: layout
 	signoff sim sweeps/tcoil.toml tcoil --corner tt
 
-# every peaking setting at ss_cold and tt, and setting changes at the three corners; VIEW=--schematic
-# simulates the cell netlists in place of the drawn cells
+# every peaking setting at ss_cold and tt, the transimpedance at every setting and setting changes at the
+# three corners; VIEW=--schematic simulates the cell netlists in place of the drawn cells
 VIEW ?=
 
 peaking-sweep: layout
 	status=0; \
 	$(SIM) peaking --corner ss_cold,tt $(VIEW) || status=1; \
+	$(SIM) ac --corner $(CORNERS) --at gain=0 --at peak=0,1,2,3,4,5,6,7 -j 3 $(VIEW) \
+		--out build/signoff/peak-codes || status=1; \
 	$(SIM) peak_change --corner $(CORNERS) -j 2 $(VIEW) || status=1; \
 	exit $$status
 
@@ -149,8 +151,8 @@ RANGE := build/signoff/input-range
 input-range: layout
 	-$(SIM) range_eye --corner tt,ss_cold --at gain=0 --at residual=8 \
 		--at pp=5u,7u,9u,11u,15u,25u,40u,60u,80u,100u,120u,150u -j 3 --out $(RANGE).high
-	-$(SIM) range_eye --corner tt,ss_cold --at gain=1 --at residual=12 \
+	-$(SIM) range_eye --corner tt,ss_cold --at gain=1 --at residual=13 \
 		--at pp=30u,45u,55u,70u,100u,200u,350u,500u,700u,1m -j 3 --out $(RANGE).mid
-	-$(SIM) range_eye --corner tt,ss_cold --at gain=2 --at residual=12 \
+	-$(SIM) range_eye --corner tt,ss_cold --at gain=2 --at residual=13 \
 		--at pp=150u,200u,250u,300u,500u,1m,1.5m,2m,3m -j 3 --out $(RANGE).low
 	$(PYTHON) scripts/plot_input_range.py doc/datasheet_input_range.png $(RANGE).high $(RANGE).mid $(RANGE).low

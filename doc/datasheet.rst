@@ -77,7 +77,8 @@ between them, and drive GAIN into the logic.
      - Gain legs from offset_search: LEG_MID high in the mid and low modes, LEG_LOW high in the low mode.
    * - PEAK0 to PEAK2
      - input
-     - CTLE peaking code, 0 (flat) to 7 (steepest), code 5 nominal. It may change with EN high.
+     - CTLE peaking code, 0 (flat) to 7 (steepest), code 5 nominal. Set it before the power-on
+       calibration and keep it. After a change, run the calibration again.
    * - VDD, VSS
      - supply
      - 1.62 to 1.98 V, and ground. VSS taps the substrate.
@@ -337,10 +338,11 @@ and starts again when EN returns. Hold EN low for more than one clock period: a 
 switches the comparator off without the logic seeing it. rst_n low at any time returns the code to 32
 and clears DONE and ``clipped``.
 
-You may change PEAK at any time, with EN high too: switching fingers at their rails moves no charge, and
-the outputs are back within 15 mV within 1 ns (``peak_change`` bench, every corner), well inside the
-25.7 ns of a 32-bit guard time between bursts. The residual offset moves by up to 3.7 mV from the default
-code to either end, because the trim is made at the code in use during calibration.
+Set PEAK before the power-on calibration and keep it. The trim is made at the code in use during the
+search, and each high-passed finger and its replica carry their own mismatch, so a change of code after
+the trim moves the output offset away from its trimmed value. After any change of PEAK, run the
+calibration again by pulling rst_n low and releasing it. The change itself moves no charge: the outputs
+settle within 1 ns (``peak_change`` bench, every corner), but they settle to an untrimmed offset.
 
 .. list-table:: Timing
    :header-rows: 1
@@ -373,10 +375,10 @@ code to either end, because the trim is made at the code in use during calibrati
      - 100 ns
      -
      -
-   * - PEAK change to settled outputs, EN high
+   * - PEAK set before the release of rst_n
+     - 0 ns
      -
      -
-     - 1 ns (simulated)
    * - GAIN change to settled outputs, EN high
      -
      -
@@ -431,13 +433,17 @@ The range runs from the bottom, where the threshold eye still opens, to the top,
 still 50% (``range_eye``, PRBS7 at 1.25 Gb/s, zero level a tenth of the one level, amplitude given as the
 one level less the zero level, at every corner). The threshold eye places the decision level half-way
 between the mean one and zero levels, as a threshold referred to the trimmed dark output does, moves it by
-the mode's residual-offset bound in the worse direction (8 mV in the high mode, 12 mV in the others) and
+the mode's residual-offset bound in the worse direction (8 mV in the high mode, 13 mV in the others) and
 takes off 2 Q sigma at Q = 7 from the output noise of the same run's .noise. It is an estimate, because
 the simulator's devices make no noise in transient. Neighbouring ranges overlap by at least 1.5 dB of
 optical power (3 dB of current) at every corner. The optical powers are averages for a PIN photodiode of
 0.9 A/W at 10 dB of extinction, so the three modes together span 21.3 dB. The range's bottom in the high
 mode is set as much by the trim's residual offset as by noise, so it lies above the sensitivity that
 noise alone would give.
+
+The high mode keeps its transimpedance with the light's mean at IN. At the top of its range, 100 uA pp
+with a mean of about 55 uA, it reads 68.6 dBOhm at tt and 67.1 to 69.8 dBOhm over the corners (``make
+photocurrent``, the ``ac`` bench with 55 uA of DC photocurrent at IN, extracted, 2026-12-21).
 
 .. image:: datasheet_input_range.png
    :alt: plain and threshold eye against the input amplitude in every mode, at tt and ss_cold
@@ -463,7 +469,8 @@ PEAK[2:0] switches high-passed inverter fingers of the CTLE on at their supply r
 two and PEAK2 four, beside three that are always on. A higher code gives more boost. Code 5 is the
 setting that every other row of this datasheet is measured at, and it holds 600 MHz at every corner and
 every crossed corner that was run. The lower codes flatten the response at tt and ss_cold for a
-photodiode or a following stage that needs less peaking. The ``peaking`` bench at each code (``make
+photodiode or a following stage that needs less peaking. Choose the code before the power-on
+calibration, because the trim holds only at the code it was made at. The ``peaking`` bench at each code (``make
 peaking-sweep``, signal path and gain legs extracted, high mode; this table from ``signoff sim
 signoff/armwake.toml peaking`` on 2026-12-20) gives:
 
@@ -525,7 +532,9 @@ signoff/armwake.toml peaking`` on 2026-12-20) gives:
      - 1029 MHz
      - 3.67 dB
 
-The transimpedance does not change with the code by more than 0.1 dB (70.1 dBOhm at tt), and the gain at
+The transimpedance falls a little as the code rises, from 70.4 dBOhm at code 0 to 70.1 dBOhm at code 7
+at tt, by 0.29 dB at tt, 0.15 dB at ss_cold and 0.49 dB at ff_hot, and it stays above 68.5 dBOhm at every
+code and corner (``ac`` bench at every code, ``make peaking-sweep``, extracted, 2026-12-21). The gain at
 50 MHz stays within 0.27 dB of the 1 MHz level at every code. At ff_hot the bandwidth runs from 374 MHz
 at code 0 to 1051 MHz at code 7, with 875 MHz at code 5. At the nominal code the response rises 1.5 dB
 at tt and 2.7 dB at ss_cold above its 1 MHz level below 300 MHz.
@@ -548,21 +557,21 @@ photodiode at 1310 nm). The eye is an estimate from the Verilog-A model, fitted 
      - OMA for 1e-12
      - PRBS15 eye on the model
    * - tt
-     - 236.9 nA
-     - 3.70 uW (-24.3 dBm)
+     - 240.9 nA
+     - 3.77 uW (-24.2 dBm)
      - 90.7%
    * - ss_cold
-     - 199.9 nA
-     - 3.13 uW (-25.1 dBm)
-     - 84.3%
+     - 204.5 nA
+     - 3.20 uW (-25.0 dBm)
+     - 83.9%
    * - ff_hot
-     - 265.7 nA
-     - 4.15 uW (-23.8 dBm)
-     - 97.8%
+     - 274.0 nA
+     - 4.28 uW (-23.7 dBm)
+     - 97.9%
 
 The model is linear, so its eye is wider than the transistors' eye at 50 uA, where the CTLE's
 low-frequency transconductor starts to compress (81.2% at tt and 64.3% at ss_cold on the ``eye``
-bench). These figures are the high mode's, from ``make model-records`` on 2026-12-20 with the gain legs
+bench). These figures are the high mode's, from ``make model-records`` on 2026-12-21 with the gain legs
 in place. The estimate leaves out the photodiode's dark current and the noise of the following stage.
 
 Curves

@@ -210,7 +210,7 @@ the peaking range and the gain modes. The review of the gain-mode plan added the
        would also close the loop bench's break.
      - Breaks the locked bandwidth row in the high mode
      - Rf1 shortened from 19 to 15 um and Rf2 lengthened from 7.2 to 8.3 um, switches halved after the
-       first drawing, every leg and the clamp returned to RF1. The high mode holds at least 712 MHz against
+       first drawing, every leg and the clamp returned to RF1. The high mode holds at least 692 MHz against
        its in-band level at every crossing, extracted.
      - ``ac`` at the crossings (``make crossings``), ``loop`` and ``signal_path_ac`` with the legs drawn
    * - 30
@@ -242,3 +242,8 @@ the peaking range and the gain modes. The review of the gain-mode plan added the
      - A 5-bit DAC at OUTP, 3.6 uA a step, trims the mid and low modes, one code each, searched after the
        high mode at power-on and held through sleep. The input DAC keeps the high mode.
      - ``offset_mid`` and ``offset_low`` rows, ``outp_dac`` bench
+   * - 34
+     - The eye signal's 30 uA mean at IN turned the LF NMOS off at ss_cold, for 63.3 dBOhm.
+     - Breaks transimpedance in use
+     - PMOS units carry the LF gm, beside an NMOS sink on biasn.
+     - ``transimpedance_lit`` row, ``make photocurrent``

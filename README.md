@@ -162,8 +162,9 @@ Other targets: `make layout` (GDS of the three signal-path cells and the gain le
 (gm/ID tables), `make first-stage`, `make final-stage`, `make ctle-boost`, `make dac-restart`, `make
 outp-dac`, `make comparator-offset` (block benches at three corners), `make input-range` (plain and
 threshold eye against amplitude in every gain mode at tt and ss_cold, and the datasheet's input-range
-curve), `make mode-mismatch` (every mode's residual offset over 16 mismatch seeds at each corner), `make peaking-sweep` (the `peaking` bench at ss_cold and tt and the `peak_change` bench at three
-corners), `make tcoil-study` (the kit's inductor at the input, at tt), `make crossings`
+curve), `make mode-mismatch` (every mode's residual offset over 16 mismatch seeds at each corner), `make peaking-sweep` (the `peaking` bench at ss_cold and tt, the `ac` bench at every peaking code and the
+`peak_change` bench at three corners), `make photocurrent` (the `ac` bench with a DC photocurrent at IN at
+the three corners and at every crossing of supply and temperature), `make tcoil-study` (the kit's inductor at the input, at tt), `make crossings`
 (block benches and the `ac` bench at six crossed corners), `make cal-mismatch` (32 mismatch seeds at
 each corner), `make model-records` (PRBS15 bursts through the model and the sensitivity estimate, into
 `tables/model_records.csv`) and `make datasheet-plots` (the datasheet's curves). Their last results are
