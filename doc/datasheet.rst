@@ -152,7 +152,7 @@ Operating conditions
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one ``signoff run signoff/armwake.toml`` on 2026-12-20, the run that
+Every figure below comes from one ``signoff run signoff/armwake.toml`` on 2026-12-21, the run that
 the README's results table records, over the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
 high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C). Typ is tt, and Min and Max are the least and
 greatest over the three corners, unless a corner is named. "Extracted" means that the first stage, the
@@ -170,101 +170,108 @@ mismatch samples at each corner. PEAK is at code 5, and the mode is the high one
      - Unit
      - Bench
      - View
-   * - Transimpedance, midband
+   * - Transimpedance, midband, in the dark
      - 68.7
-     - 70.1
+     - 70.2
      - 70.3
      - dBOhm
      - ``ac``
      - extracted
+   * - Transimpedance, midband, 30 uA of DC photocurrent at IN (the eye signal's mean)
+     - 68.3
+     - 70.0
+     - 70.0
+     - dBOhm
+     - ``ac``
+     - extracted
    * - -3 dB bandwidth
-     - 875
-     - 1052
-     - 1052
+     - 839
+     - 1011
+     - 1011
      - MHz
      - ``ac``
      - extracted
    * - Group-delay deviation to 600 MHz, half of peak to peak
-     - 35
-     - 146
-     - 253
+     - 31
+     - 139
+     - 250
      - ps
      - ``ac``
      - extracted
    * - Input-referred noise, to 1 GHz
-     - 199.9
-     - 236.9
-     - 265.7
+     - 204.5
+     - 240.9
+     - 274.0
      - nA rms
      - ``noise``
      - extracted
    * - Eye opening, 50 uA pp, PRBS7
-     - 64.3
-     - 81.2
-     - 95.4
+     - 81.7
+     - 89.5
+     - 96.7
      - % of swing
      - ``eye``
      - extracted
    * - Residual output offset after trim, high mode
-     - 0.27
+     - 0.11
      -
-     - 3.67
+     - 3.07
      - mV
      - ``cal``, 8 samples a corner
      - extracted, logic co-simulated
    * - Residual output offset after trim, mid mode
-     - 0.46
+     - 0.69
      -
-     - 9.43
+     - 8.57
      - mV
      - ``cal``, 8 samples a corner
      - extracted, logic co-simulated
    * - Residual output offset after trim, low mode
-     - 1.61
+     - 0.17
      -
-     - 8.82
+     - 12.5
      - mV
      - ``cal``, 8 samples a corner
      - extracted, logic co-simulated
    * - Output offset before trim
-     - 0.83
+     - 3.0
      -
-     - 37.1
+     - 67.3
      - mV
      - ``cal``, 8 samples a corner
      - extracted
    * - Wake-up from EN, to 15 mV on each output and 1% of supply current
      - 41.4
      - 44.3
-     - 50.7
+     - 51.4
      - ns
      - ``burst``
      - extracted, logic co-simulated
    * - Start-up after a 10 ns supply step, to 15 mV and 1%
      - 33.8
-     - 37.2
-     - 43.1
+     - 36.7
+     - 43.8
      - ns
      - ``burst``
      - extracted
    * - Eye of the first burst after wake-up, every bit
-     - 63.8
-     - 80.6
-     - 95.2
+     - 81.8
+     - 89.8
+     - 96.9
      - % of swing
      - ``burst``
      - extracted, logic co-simulated
    * - Phase margin, first stage
-     - 78.9
-     - 91.0
-     - 97.0
+     - 78.6
+     - 90.7
+     - 96.8
      - deg
      - ``loop``
      - extracted
    * - Phase margin, final stage
-     - 59.5
-     - 71.0
-     - 83.1
+     - 60.1
+     - 71.7
+     - 84.0
      - deg
      - ``loop``
      - extracted
@@ -277,7 +284,7 @@ mismatch samples at each corner. PEAK is at code 5, and the mode is the high one
      - extracted
    * - Active power
      -
-     - 7.17
+     - 7.26
      -
      - mW
      - ``power``
@@ -285,14 +292,14 @@ mismatch samples at each corner. PEAK is at code 5, and the mode is the high one
    * - Power-down current, CLK running, ff_hot
      -
      -
-     - 1.24
+     - 1.25
      - uA
      - ``power``
      - extracted, logic as kit transistors
    * - Model bandwidth error against the transistors
-     - 0.43
-     - 1.17
-     - 1.93
+     - 0.49
+     - 0.92
+     - 1.75
      - %
      - ``model``
      - model against extracted
@@ -310,7 +317,7 @@ Power-on calibration runs once, in the dark, because the line card grants no bur
 
 1. Bring up VDD with rst_n low. Hold rst_n low for at least 200 ns after VDD is within its range, with
    EN high, IREF at 40 uA and CLK running. In reset the code is 32 and CAL is low, and the front end
-   settles to that state within 43.1 ns of a 10 ns supply step (``burst`` bench).
+   settles to that state within 43.8 ns of a 10 ns supply step (``burst`` bench).
 2. Release rst_n between clock edges. Counting from the first rising edge after the release, the logic
    raises CAL on edge 3 and holds code 32 while the comparator settles. From edge 14 each of the six bits
    of the input DAC is tried for three cycles, from the MSB, and kept when CMP is high. A last trial at
@@ -324,7 +331,7 @@ Power-on calibration runs once, in the dark, because the line card grants no bur
    code is held.
 4. To wake, set GAIN for the coming burst, raise EN and start IREF. The stored codes are on CODE and
    OCODE at once, and the front end is back within 15 mV (each output and their difference) and 1% of its
-   supply current within 50.7 ns in the high mode and 56 ns in the low mode at the slowest
+   supply current within 51.4 ns in the high mode and 55.8 ns in the low mode at the slowest
    corner, so a burst may start 100 ns after EN.
 
 Set GAIN before EN rises, or change it with EN high in the guard time between two bursts: the mode moves
@@ -409,24 +416,24 @@ specified at PEAK code 5.
      - Trim
    * - 00
      - high
-     - 70.1 dBOhm (68.7 to 70.3)
-     - 875 MHz
+     - 70.2 dBOhm (68.7 to 70.3)
+     - 839 MHz
      - 11 to 100 uA pp (-21.3 to -11.7 dBm)
-     - 237 nA
+     - 241 nA
      - input DAC, 6 bits of 1 uA
    * - 01
      - mid
-     - 56.6 dBOhm (54.9 to 60.1)
-     - 1980 MHz
+     - 56.7 dBOhm (54.9 to 60.3)
+     - 1930 MHz
      - 70 to 500 uA pp (-13.2 to -4.7 dBm)
-     - 1130 nA
+     - 1140 nA
      - OUTP DAC, 5 bits of 3.6 uA
    * - 10, 11
      - low
-     - 45.1 dBOhm (43.1 to 50.7)
-     - 2800 MHz
+     - 45.2 dBOhm (43.1 to 50.9)
+     - 2740 MHz
      - 300 to 1500 uA pp (-6.9 to 0.1 dBm)
-     - 4040 nA
+     - 4120 nA
      - OUTP DAC, 5 bits of 3.6 uA
 
 The range runs from the bottom, where the threshold eye still opens, to the top, where the plain eye is
@@ -458,7 +465,8 @@ A diode from IN to the far end of Rf1 takes the photocurrent of a loud burst. Wi
 zeros arriving from the dark in the high or mid mode, IN stays at or under 1.42 V, every signal net
 stays inside the rails with at least 45 mV to spare, and no junction but the clamp's own is
 forward-biased (``overload``, every corner). In the low mode the legs carry such a burst and IN stays
-under 1.19 V (``signoff sim signoff/armwake.toml overload --at gain=2``, extracted, 2026-12-20). The clamp protects against photocurrent only. IN has no ESD protection of its own: the pad
+under 1.19 V (``signoff sim signoff/armwake.toml overload --at gain=2``, extracted, 2026-12-21). The clamp
+protects against photocurrent only. IN has no ESD protection of its own: the pad
 must provide it, with diodes to VDD and VSS and a rail clamp within the 100 fF of pad capacitance that
 every bench assumes, and no series resistor, which would add its noise at the input.
 
@@ -470,9 +478,9 @@ two and PEAK2 four, beside three that are always on. A higher code gives more bo
 setting that every other row of this datasheet is measured at, and it holds 600 MHz at every corner and
 every crossed corner that was run. The lower codes flatten the response at tt and ss_cold for a
 photodiode or a following stage that needs less peaking. Choose the code before the power-on
-calibration, because the trim holds only at the code it was made at. The ``peaking`` bench at each code (``make
-peaking-sweep``, signal path and gain legs extracted, high mode; this table from ``signoff sim
-signoff/armwake.toml peaking`` on 2026-12-20) gives:
+calibration, because the trim holds only at the code it was made at. The ``peaking`` bench at each code
+(``make peaking-sweep``, signal path and gain legs extracted, high mode; this table from ``signoff sim
+signoff/armwake.toml peaking``, the CI run of 2026-12-21) gives:
 
 .. list-table::
    :header-rows: 1
@@ -484,59 +492,59 @@ signoff/armwake.toml peaking`` on 2026-12-20) gives:
      - Bandwidth, ss_cold
      - Peaking, ss_cold
    * - 0
-     - 3.4 dB
-     - 546 MHz
+     - 3.2 dB
+     - 526 MHz
      - 0.00 dB
-     - 608 MHz
-     - 0.33 dB
+     - 598 MHz
+     - 0.32 dB
    * - 1
-     - 4.3 dB
-     - 658 MHz
+     - 4.1 dB
+     - 630 MHz
      - 0.00 dB
-     - 679 MHz
-     - 0.75 dB
+     - 666 MHz
+     - 0.72 dB
    * - 2
-     - 5.2 dB
-     - 770 MHz
-     - 0.12 dB
-     - 747 MHz
-     - 1.23 dB
+     - 5.0 dB
+     - 737 MHz
+     - 0.07 dB
+     - 732 MHz
+     - 1.19 dB
    * - 3
-     - 5.9 dB
-     - 873 MHz
-     - 0.54 dB
-     - 812 MHz
-     - 1.73 dB
+     - 5.7 dB
+     - 837 MHz
+     - 0.44 dB
+     - 795 MHz
+     - 1.68 dB
    * - 4
-     - 6.6 dB
-     - 967 MHz
-     - 1.03 dB
-     - 872 MHz
-     - 2.24 dB
-   * - 5 (nominal)
-     - 7.3 dB
-     - 1052 MHz
-     - 1.54 dB
+     - 6.4 dB
      - 928 MHz
-     - 2.73 dB
+     - 0.91 dB
+     - 854 MHz
+     - 2.18 dB
+   * - 5 (nominal)
+     - 7.1 dB
+     - 1011 MHz
+     - 1.41 dB
+     - 909 MHz
+     - 2.67 dB
    * - 6
-     - 7.9 dB
-     - 1128 MHz
-     - 2.04 dB
-     - 980 MHz
-     - 3.21 dB
+     - 7.6 dB
+     - 1085 MHz
+     - 1.90 dB
+     - 960 MHz
+     - 3.15 dB
    * - 7
-     - 8.4 dB
-     - 1196 MHz
-     - 2.53 dB
-     - 1029 MHz
-     - 3.67 dB
+     - 8.2 dB
+     - 1153 MHz
+     - 2.38 dB
+     - 1007 MHz
+     - 3.60 dB
 
 The transimpedance falls a little as the code rises, from 70.4 dBOhm at code 0 to 70.1 dBOhm at code 7
 at tt, by 0.29 dB at tt, 0.15 dB at ss_cold and 0.49 dB at ff_hot, and it stays above 68.5 dBOhm at every
 code and corner (``ac`` bench at every code, ``make peaking-sweep``, extracted, 2026-12-21). The gain at
-50 MHz stays within 0.27 dB of the 1 MHz level at every code. At ff_hot the bandwidth runs from 374 MHz
-at code 0 to 1051 MHz at code 7, with 875 MHz at code 5. At the nominal code the response rises 1.5 dB
+50 MHz stays within 0.27 dB of the 1 MHz level at every code. At ff_hot the bandwidth runs from 366 MHz
+at code 0 to 1013 MHz at code 7, with 839 MHz at code 5. At the nominal code the response rises 1.4 dB
 at tt and 2.7 dB at ss_cold above its 1 MHz level below 300 MHz.
 
 Sensitivity estimate
@@ -569,9 +577,8 @@ photodiode at 1310 nm). The eye is an estimate from the Verilog-A model, fitted 
      - 4.28 uW (-23.7 dBm)
      - 97.9%
 
-The model is linear, so its eye is wider than the transistors' eye at 50 uA, where the CTLE's
-low-frequency transconductor starts to compress (81.2% at tt and 64.3% at ss_cold on the ``eye``
-bench). These figures are the high mode's, from ``make model-records`` on 2026-12-21 with the gain legs
+The model is linear, so it leaves out the compression of the CTLE's low-frequency transconductor. The
+transistors' eye at 50 uA reads 89.5% at tt and 81.7% at ss_cold (``eye`` bench, CI run). These figures are the high mode's, from ``make model-records`` on 2026-12-21 with the gain legs
 in place. The estimate leaves out the photodiode's dark current and the noise of the following stage.
 
 Curves

@@ -33,8 +33,8 @@ settles within a few nanoseconds.
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-20, which ran `signoff run`
-on `signoff/armwake.toml` and `signoff/signal_path.toml`; the whole of `.ci/run` took 32.3 minutes on 8
+Every figure below comes from one run of `.ci/run` on a clean clone on 2026-12-21, which ran `signoff run`
+on `signoff/armwake.toml` and `signoff/signal_path.toml`; the whole of `.ci/run` took 30.4 minutes on 8
 cores, over the 30 minutes that CI aims at (the design notes give each bench's time). The three
 signal-path cells and the gain legs were simulated from their extracted layout (capacitance only) and the
 offset DAC, the OUTP DAC and the comparator from their schematics, with junction areas and estimated wire
@@ -45,24 +45,24 @@ hold the high gain mode.
 
 | Row | Limit | Worst | Range | Bench |
 |---|---|---|---|---|
-| Transimpedance | at least 66 dBOhm | 68.7 dBOhm (ff_hot) | 68.7 to 70.3 | `ac` |
-| -3 dB bandwidth | at least 600 MHz | 875 MHz (ff_hot) | 875 to 1052 | `ac` |
-| -3 dB bandwidth of the drawn signal path alone | at least 600 MHz | 901 MHz (ff_hot) | 901 to 1070 | `signal_path_ac`, the three stages and the gain legs extracted |
-| Group-delay deviation to 600 MHz (stretch) | at most 50 ps | 253 ps (ss_cold) | 35.3 to 253 | `ac` |
-| Input-referred noise to 1 GHz | at most 350 nA | 266 nA (ff_hot) | 200 to 266 | `noise` |
-| Eye opening, 50 uA pp PRBS7 at 1.25 Gb/s, tt | at least 50% | 81.2% | | `eye` |
-| Eye opening, every corner | at least 50% | 64.3% (ss_cold) | 64.3 to 95.4 | `eye` |
-| Residual offset after trim | at most 15 mV | 3.67 mV (tt) | 0.274 to 3.67 | `cal`, logic co-simulated |
-| Offset before trim (reported) |  | 37.1 mV (tt) | 0.834 to 37.1 | `cal` |
-| Wake-up with the stored code (searched, codes 0, 32 and 63, and code 32 after 5 us of sleep) | at most 100 ns | 50.7 ns (ss_cold) | 41.4 to 50.7 | `burst` |
-| Start-up after a 10 ns supply step | at most 100 ns | 43.1 ns (ss_cold) | 33.8 to 43.1 | `burst` |
-| First burst eye, every bit, tt | at least 50% | 80.6% | | `burst`, logic co-simulated |
-| First burst eye, every corner | at least 50% | 63.8% (ss_cold) | 63.8 to 95.2 | `burst`, logic co-simulated |
-| First-stage loop phase margin | at least 45 deg | 78.9 deg (ss_cold) | 78.9 to 97 | `loop` |
-| Final-stage loop phase margin | at least 45 deg | 59.5 deg (ss_cold) | 59.5 to 83.1 | `loop` |
-| Active power, tt | at most 20 mW | 7.17 mW | | `power`, search logic as kit transistors |
-| Power-down current, ff_hot, CLK running | at most 5 uA | 1.24 uA | | `power`, search logic as kit transistors |
-| Model bandwidth error against the transistors | at most 10% | 1.93% (ff_hot) | 0.428 to 1.93 | `model` |
+| Transimpedance, in the dark | at least 66 dBOhm | 68.7 dBOhm (ff_hot) | 68.7 to 70.3 | `ac` |
+| -3 dB bandwidth | at least 600 MHz | 839 MHz (ff_hot) | 839 to 1011 | `ac` |
+| -3 dB bandwidth of the drawn signal path alone | at least 600 MHz | 864 MHz (ff_hot) | 864 to 1028 | `signal_path_ac`, the three stages and the gain legs extracted |
+| Group-delay deviation to 600 MHz (stretch) | at most 50 ps | 250 ps (ss_cold) | 31.4 to 250 | `ac` |
+| Input-referred noise to 1 GHz | at most 350 nA | 274 nA (ff_hot) | 204 to 274 | `noise` |
+| Eye opening, 50 uA pp PRBS7 at 1.25 Gb/s, tt | at least 50% | 89.5% | | `eye` |
+| Eye opening, every corner | at least 50% | 81.7% (ss_cold) | 81.7 to 96.7 | `eye` |
+| Residual offset after trim | at most 15 mV | 3.07 mV (ss_cold) | 0.106 to 3.07 | `cal`, logic co-simulated |
+| Offset before trim (reported) |  | 67.3 mV (ss_cold) | 2.98 to 67.3 | `cal` |
+| Wake-up with the stored code (searched, codes 0, 32 and 63, and code 32 after 5 us of sleep) | at most 100 ns | 51.4 ns (ss_cold) | 41.4 to 51.4 | `burst` |
+| Start-up after a 10 ns supply step | at most 100 ns | 43.8 ns (ss_cold) | 33.8 to 43.8 | `burst` |
+| First burst eye, every bit, tt | at least 50% | 89.8% | | `burst`, logic co-simulated |
+| First burst eye, every corner | at least 50% | 81.8% (ss_cold) | 81.8 to 96.9 | `burst`, logic co-simulated |
+| First-stage loop phase margin | at least 45 deg | 78.6 deg (ss_cold) | 78.6 to 96.8 | `loop` |
+| Final-stage loop phase margin | at least 45 deg | 60.1 deg (ss_cold) | 60.1 to 84.0 | `loop` |
+| Active power, tt | at most 20 mW | 7.26 mW | | `power`, search logic as kit transistors |
+| Power-down current, ff_hot, CLK running | at most 5 uA | 1.25 uA | | `power`, search logic as kit transistors |
+| Model bandwidth error against the transistors | at most 10% | 1.75% (ff_hot) | 0.488 to 1.75 | `model` |
 | Logic testbench failures, RTL and synthesised cells | 0 | 0 | | `logic`, Icarus |
 | Unknown outputs after reset | 0 | 0 | | `logic`, Icarus |
 | Routing violations of the search logic | 0 | 0 | | `flow`, sky130hd |
@@ -73,35 +73,36 @@ The project's own rows, beside the locked ones, on the same run:
 
 | Row | Limit | Worst | Range | Bench |
 |---|---|---|---|---|
-| Peaking at code 0 | at most 0.5 dB | 0.33 dB (ss_cold) | 0 to 0.33 | `peaking` |
-| CTLE boost at 600 MHz, code 7 | at least 6 dB | 7.51 dB (ff_hot) | 7.51 to 8.39 | `peaking` |
-| Largest boost step between codes | at most 1 dB | 0.924 dB (tt) | 0.85 to 0.924 | `peaking` |
-| Smallest boost step between codes | at least 0.1 dB | 0.505 dB (ss_cold) | 0.505 to 0.533 | `peaking` |
-| Gain change from 1 to 50 MHz, every code | at most 0.3 dB | 0.263 dB (ss_cold) | 0.165 to 0.263 | `peaking` |
-| Departure from the 1 MHz level up to 300 MHz, code 5 | at most 1 dB | 2.71 dB (ss_cold) | 0.081 to 2.71 | `peaking` |
+| Transimpedance with 30 uA of DC photocurrent at IN, the eye signal's mean | at least 66 dBOhm | 68.3 dBOhm (ff_hot) | 68.3 to 70.0 | `ac` |
+| Peaking at code 0 | at most 0.5 dB | 0.32 dB (ss_cold) | 0 to 0.32 | `peaking` |
+| CTLE boost at 600 MHz, code 7 | at least 6 dB | 7.32 dB (ff_hot) | 7.32 to 8.17 | `peaking` |
+| Largest boost step between codes | at most 1 dB | 0.912 dB (tt) | 0.84 to 0.912 | `peaking` |
+| Smallest boost step between codes | at least 0.1 dB | 0.507 dB (ss_cold) | 0.507 to 0.535 | `peaking` |
+| Gain change from 1 to 50 MHz, every code | at most 0.3 dB | 0.263 dB (ss_cold) | 0.159 to 0.263 | `peaking` |
+| Departure from the 1 MHz level up to 300 MHz, code 5 | at most 1 dB | 2.65 dB (ss_cold) | 0.139 to 2.65 | `peaking` |
 | Settling after a peaking change with EN high | at most 25.7 ns | 0.917 ns (ss_cold) | 0.759 to 0.917 | `peak_change` |
 | Noise of Rf1 against a resistor's, EN low | 0.9 to 1.1 | 0.99 (ff_hot) | 0.99 to 0.991 | `noise` |
 | DONE at the end of the offset bench | 1 | 1 (tt) | 1 to 1 | `cal`, 8 samples a corner |
 | `clipped` at the end of the offset bench | 0 | 0 (tt) | 0 to 0 | `cal`, 8 samples a corner |
-| -3 dB bandwidth, mid mode | at least 600 MHz | 1982 MHz (ss_cold) | 1982 to 2851 | `ac` |
-| -3 dB bandwidth, low mode | at least 600 MHz | 2796 MHz (ss_cold) | 2796 to 4274 | `ac` |
-| First-stage phase margin, mid mode | at least 45 deg | 62 deg (ss_cold) | 62 to 78.3 | `loop` |
-| Final-stage phase margin, mid mode | at least 45 deg | 60.3 deg (ss_cold) | 60.3 to 84.3 | `loop` |
-| First-stage phase margin, low mode | at least 45 deg | 57.8 deg (ss_cold) | 57.8 to 70 | `loop` |
-| Final-stage phase margin, low mode | at least 45 deg | 60.2 deg (ss_cold) | 60.2 to 84.2 | `loop` |
-| Plain eye at the high mode's top, 100 uA pp | at least 50% | 55.2% (ss_cold) | 55.2 to 85.2 | `range_eye` |
-| Threshold eye at the high mode's bottom, 11 uA pp | at least 0% | 10.6% (ff_hot) | 10.6 to 19.3 | `range_eye` |
-| Plain eye at the mid mode's top, 500 uA pp | at least 50% | 57.9% (ss_cold) | 57.9 to 85.1 | `range_eye` |
-| Threshold eye at the mid mode's bottom, 70 uA pp | at least 0% | 6.9% (ff_hot) | 6.9 to 21.7 | `range_eye` |
-| Plain eye at the low mode's top, 1.5 mA pp | at least 50% | 81.7% (ss_cold) | 81.7 to 93.8 | `range_eye` |
-| Threshold eye at the low mode's bottom, 300 uA pp | at least 0% | 14.9% (ff_hot) | 14.9 to 32.2 | `range_eye` |
+| -3 dB bandwidth, mid mode | at least 600 MHz | 1934 MHz (ss_cold) | 1934 to 2778 | `ac` |
+| -3 dB bandwidth, low mode | at least 600 MHz | 2740 MHz (ss_cold) | 2740 to 4189 | `ac` |
+| First-stage phase margin, mid mode | at least 45 deg | 61.7 deg (ss_cold) | 61.7 to 77.9 | `loop` |
+| Final-stage phase margin, mid mode | at least 45 deg | 60.9 deg (ss_cold) | 60.9 to 85.1 | `loop` |
+| First-stage phase margin, low mode | at least 45 deg | 57.5 deg (ss_cold) | 57.5 to 69.8 | `loop` |
+| Final-stage phase margin, low mode | at least 45 deg | 60.8 deg (ss_cold) | 60.8 to 85.1 | `loop` |
+| Plain eye at the high mode's top, 100 uA pp | at least 50% | 74.5% (ss_cold) | 74.5 to 87.4 | `range_eye` |
+| Threshold eye at the high mode's bottom, 11 uA pp | at least 0% | 10.2% (ff_hot) | 10.2 to 24.3 | `range_eye` |
+| Plain eye at the mid mode's top, 500 uA pp | at least 50% | 75.2% (ss_cold) | 75.2 to 86.2 | `range_eye` |
+| Threshold eye at the mid mode's bottom, 70 uA pp | at least 0% | 2.1% (ff_hot) | 2.1 to 25.8 | `range_eye` |
+| Plain eye at the low mode's top, 1.5 mA pp | at least 50% | 90.5% (ss_cold) | 90.5 to 94.3 | `range_eye` |
+| Threshold eye at the low mode's bottom, 300 uA pp | at least 0% | 10.2% (ff_hot) | 10.2 to 37.1 | `range_eye` |
 | Least headroom of IN, V1, OUTP, OUTN to a rail, 2 mA ones, high and mid modes | at least 0 mV | 45.3 mV (ss_cold) | 45.3 to 203 | `overload` |
 | Largest voltage between two signal nets or across the supply, same burst | at most 1.98 V | 1.98 V (ff_hot) | 1.62 to 1.98 | `overload` |
-| Settling after a GAIN change with EN high, OUTP DAC at its end code | at most 25.7 ns | 5.25 ns (ss_cold) | 2.81 to 5.25 | `mode_change` |
-| Wake-up in the low mode, set while EN was low | at most 100 ns | 56 ns (ss_cold) | 42.8 to 56 | `mode_change` |
-| Eye of a 10 uA pp burst from its 45th bit after a 1 mA pp burst in the low mode | at least 50% | 81.6% (ss_cold) | 81.6 to 97.8 | `loud_soft` |
-| Residual offset after trim, mid mode | at most 15 mV | 9.43 mV (ff_hot) | 0.456 to 9.43 | `cal`, logic co-simulated |
-| Residual offset after trim, low mode | at most 15 mV | 8.82 mV (tt) | 1.61 to 8.82 | `cal`, logic co-simulated |
+| Settling after a GAIN change with EN high, OUTP DAC at its end code | at most 25.7 ns | 5.26 ns (ss_cold) | 2.82 to 5.26 | `mode_change` |
+| Wake-up in the low mode, set while EN was low | at most 100 ns | 55.8 ns (ss_cold) | 42.8 to 55.8 | `mode_change` |
+| Eye of a 10 uA pp burst from its 45th bit after a 1 mA pp burst in the low mode | at least 50% | 84.4% (ss_cold) | 84.4 to 98.1 | `loud_soft` |
+| Residual offset after trim, mid mode | at most 15 mV | 8.57 mV (ff_hot) | 0.688 to 8.57 | `cal`, logic co-simulated |
+| Residual offset after trim, low mode | at most 15 mV | 12.5 mV (ss_cold) | 0.166 to 12.5 | `cal`, logic co-simulated |
 
 The drawn cells have no DRC error in KLayout's deck or Magic's full rules, and LVS matches.
 `signoff/signal_path.toml` ends in `SIGNOFF PASS`. `signoff/armwake.toml` ends in `SIGNOFF OPEN`: every
@@ -123,15 +124,16 @@ transimpedance from the `ac` bench of the same run):
 
 | GAIN | Mode | Transimpedance, tt (corners) | Input range | Trimmed by |
 |---|---|---|---|---|
-| 00 | high | 70.1 dBOhm (68.7 to 70.3) | 11 to 100 uA pp | input DAC, 1 uA steps |
-| 01 | mid | 56.6 dBOhm (54.9 to 60.1) | 70 to 500 uA pp | OUTP DAC, 3.6 uA steps |
-| 10, 11 | low | 45.1 dBOhm (43.1 to 50.7) | 300 to 1500 uA pp | OUTP DAC, 3.6 uA steps |
+| 00 | high | 70.2 dBOhm (68.7 to 70.3) | 11 to 100 uA pp | input DAC, 1 uA steps |
+| 01 | mid | 56.7 dBOhm (54.9 to 60.3) | 70 to 500 uA pp | OUTP DAC, 3.6 uA steps |
+| 10, 11 | low | 45.2 dBOhm (43.1 to 50.9) | 300 to 1500 uA pp | OUTP DAC, 3.6 uA steps |
 
 The datasheet, `doc/datasheet.rst`, gives the operating sequence, the pins, the electrical table over the
 corners, the gain modes, the peaking settings, the sensitivity estimate and the main curves.
 
-The first burst after wake-up at tt, from `make burst` and `make plots`, with the copies of the front end
-that hold codes 0 and 63 drawn on the same EN edges (signal path extracted):
+The first burst after wake-up at tt, from the `burst` bench of that CI run drawn by `scripts/plot_burst.py`
+(as `make burst plots` draws it), with the copies of the front end that hold codes 0 and 63 drawn on the
+same EN edges (signal path extracted):
 
 ![burst bench at tt](doc/burst_tt.png)
 
@@ -174,7 +176,7 @@ recorded in `doc/design_notes.rst` and `doc/datasheet.rst`.
 
 The front end needs 40 uA into IREF whenever EN is high. The benches feed it as a line card's mirror
 would, a current source with 1 MOhm and 1 pF in parallel that starts when EN rises and reaches 40 uA
-5 ns later, and wake-up is then at most 50.7 ns in the high mode and 56 ns in the low mode (ss_cold).
+5 ns later, and wake-up is then at most 51.4 ns in the high mode and 55.8 ns in the low mode (ss_cold).
 IREF can follow EN, so the line card need not start it earlier. Set GAIN before EN rises, or change it
 with EN high in the guard time between two bursts.
 
