@@ -605,7 +605,7 @@ class Column:
 
 
 def quarter_columns(parts, lf_n):
-    """Every HP finger and bias replica of the CTLE, in netlist order: the NMOS of lf_n's kind not of the LF stage."""
+    """Every HP finger and bias replica of the CTLE, in netlist order."""
     def switch(quarter):
         return next(name for name, part in parts.items() if part is not quarter and part.nodes[0] == quarter.nodes[2])
 
@@ -845,7 +845,7 @@ def ctle(library):
     n_bus = around(n_y + n_w / 2, trunk)
     lf_drains, lf_sources = list(range(3, lf_count + 3, 2)), list(range(2, lf_count + 3, 2))
 
-    # Give the NMOS row's V1 fingers then its sink fingers, so that no source is shared between the two.
+    # Put the NMOS row's V1 fingers before its sink fingers, so that no source is shared between the two.
     kinds = [srcn] * n_count + [srcsink] * (lf_count - n_count)
     source_of = {}
     for index in lf_sources:
